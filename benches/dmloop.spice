@@ -1,38 +1,35 @@
 laggyrofront differential loop gain
 .include spice/ota.spice
+.include spice/chargeamp.spice
 .include benches/sensor.spice
 
-* blocks wired as the top, with tian probes at both ota outputs
-vdd vdd 0 {vdd}
+* the top's wiring with tian probes at both ota outputs
+.subckt opened VDD VSS SP SN OUTP OUTN VOP VON
+XAMP VDD VSS SP SN OUTP OUTN SP SN VOP VON IREF IREF chargeamp
+.ends opened
+
+vdd vdd 0 dc {vdd} pwl(0 {flat*vdd} 10u {vdd})
 vdrive drive 0 dc 0
-xref vdd 0 iref cgm_ref
-xbias vdd 0 iref vbp vcp vcn vbn bias
-xota vdd 0 sn sp op on vbp vcp vcn vbn vcmc ota
-xcmfb vdd 0 outp outn vcmc vbp vcp cmfb
-xcfb sp outp sn outn 0 cfb_array
-xrfbp outp sp pseudo_r
-xrfbn outn sn pseudo_r
-* ngspice's operating point fails when only the pseudo-resistors (up to Pohm when cold) hold
-* the inputs, so a noiseless 100 Gohm sits across each; it puts the pole near 1.5 Hz at tt and cold
-rdcp outp sp 100g noisy=0
-rdcn outn sn 100g noisy=0
+xdut vdd 0 sp sn outp outn op on opened
 xsensor sp sn drive sensor qcor=0 qquad=0
 clp outp 0 2p
 cln outn 0 2p
-xc1 sp 0 cparasitic c=10f
-xc2 sn 0 cparasitic c=10f
-xc3 outp 0 cparasitic c=20f
-xc4 outn 0 cparasitic c=20f
 
 vtp outp op dc 0 ac 0
 vtn outn on dc 0 ac 0
 itp 0 outp dc 0 ac 0
 itn 0 outn dc 0 ac 0
 
+.include benches/seed.spice
+.include benches/seedrun.spice
+
 .control
 set wr_singlescale
 set wr_vecnames
 op
+let vres = v(vdd)-v(xdut.xamp.xref.ra)
+let settle = v(xdut.xamp.settle)
+print sp sn outp outn vres settle > state.txt
 
 * voltage injection, antiphase
 alter @vtp[acmag] = 1

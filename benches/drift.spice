@@ -1,23 +1,26 @@
 laggyrofront charge gain drift over temperature
 .include spice/ota.spice
+.include spice/chargeamp.spice
 .include spice/laggyrofront.spice
 .include benches/sensor.spice
 
-vdd vdd 0 {vdd}
+vdd vdd 0 dc {vdd} pwl(0 {flat*vdd} 10u {vdd})
 vdrive drive 0 dc 0 ac 0
 xdut vdd 0 sp sn outp outn laggyrofront
 xsensor sp sn drive sensor qcor=20f qquad=100f
 clp outp 0 2p
 cln outn 0 2p
 
-* ngspice's operating point fails when only the pseudo-resistors (up to Pohm when cold) hold
-* the inputs, so a noiseless 100 Gohm sits across each; it puts the pole near 1.5 Hz at tt and cold
-rdcp outp sp 100g noisy=0
-rdcn outn sn 100g noisy=0
+.include benches/seed.spice
+.include benches/seedrun.spice
 
 .control
 * the charge source is ideal, so |vd| is the gain at each temperature
 option temp=27
+op
+let vres = v(vdd)-v(xdut.xamp.xref.ra)
+let settle = v(xdut.xamp.settle)
+print sp sn outp outn vres settle > state.txt
 ac lin 1 31830.99 31830.99
 let g_room = mag(v(outp)-v(outn))
 option temp=-40

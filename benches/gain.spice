@@ -1,19 +1,15 @@
 laggyrofront closed-loop charge gain and feedback pole
 .include spice/ota.spice
+.include spice/chargeamp.spice
 .include spice/laggyrofront.spice
 .include benches/sensor.spice
 
-vdd vdd 0 {vdd}
+vdd vdd 0 dc {vdd} pwl(0 {flat*vdd} 10u {vdd})
 vdrive drive 0 dc 0 ac 0
 xdut vdd 0 sp sn outp outn laggyrofront
 xsensor sp sn drive sensor qcor=20f qquad=0
 clp outp 0 2p
 cln outn 0 2p
-
-* ngspice's operating point fails when only the pseudo-resistors (up to Pohm when cold) hold
-* the inputs, so a noiseless 100 Gohm sits across each; it puts the pole near 1.5 Hz at tt and cold
-rdcp outp sp 100g noisy=0
-rdcn outn sn 100g noisy=0
 
 * replica sensor into 0 v shorts: the short-circuit charge
 xreplica rp rn drive sensor qcor=20f qquad=0
@@ -24,10 +20,16 @@ vshortn rn 0 0
 xspare cap 0 cap 0 0 cfb_array
 vcap cap 0 dc 0 ac 1
 
+.include benches/seed.spice
+.include benches/seedrun.spice
+
 .control
 set wr_singlescale
 set wr_vecnames
 op
+let vres = v(vdd)-v(xdut.xamp.xref.ra)
+let settle = v(xdut.xamp.settle)
+print sp sn outp outn vres settle > state.txt
 * the corner search needs the high-pass roll-off from 1 uHz up
 * gmin is 1e-15 (configuration); the default 1e-12 moved the ff_hot pole by 1 %
 ac dec 20 1u 10meg

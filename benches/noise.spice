@@ -1,34 +1,29 @@
 laggyrofront input-referred noise
 .include spice/ota.spice
+.include spice/chargeamp.spice
 .include benches/sensor.spice
 
-* blocks wired as the top, with a 0 v probe in series with vin
-vdd vdd 0 {vdd}
+* the top's wiring with a 0 v probe in series with the ota's vin
+.subckt opened VDD VSS SP SN OUTP OUTN VIN
+XAMP VDD VSS SP SN OUTP OUTN VIN SN OUTP OUTN IREF IREF chargeamp
+.ends opened
+
+vdd vdd 0 dc {vdd} pwl(0 {flat*vdd} 10u {vdd})
 vdrive drive 0 dc 0
-xref vdd 0 iref cgm_ref
-xbias vdd 0 iref vbp vcp vcn vbn bias
-xota vdd 0 sn vin outp outn vbp vcp vcn vbn vcmc ota
-xcmfb vdd 0 outp outn vcmc vbp vcp cmfb
-xcfb sp outp sn outn 0 cfb_array
-xrfbp outp sp pseudo_r
-xrfbn outn sn pseudo_r
-* ngspice's operating point fails when only the pseudo-resistors (up to Pohm when cold) hold
-* the inputs, so a noiseless 100 Gohm sits across each; it puts the pole near 1.5 Hz at tt and cold
-rdcp outp vin 100g noisy=0
-rdcn outn sn 100g noisy=0
+xdut vdd 0 sp sn outp outn vin opened
 vprobe vin sp dc 0 ac 1
 xsensor sp sn drive sensor qcor=0 qquad=0 noisy=0
 clp outp 0 2p
 cln outn 0 2p
 
-* wire loads as in the top
-xc1 sp 0 cparasitic c=10f
-xc2 sn 0 cparasitic c=10f
-xc3 outp 0 cparasitic c=20f
-xc4 outn 0 cparasitic c=20f
+.include benches/seed.spice
+.include benches/seedrun.spice
 
 .control
 op
+let vres = v(vdd)-v(xdut.xamp.xref.ra)
+let settle = v(xdut.xamp.settle)
+print sp sn outp outn vres settle > state.txt
 noise v(outp,outn) vprobe lin 1 31830.99 31830.99
 let en_nv = 1e9*inoise_spectrum
 print en_nv

@@ -1,34 +1,41 @@
 laggyrofront start-up from a supply ramp
 .include spice/ota.spice
+.include spice/chargeamp.spice
 .include benches/sensor.spice
 
-* blocks wired as the top, with a 0 v probe in the reference current
-vdd vdd 0 pwl(0 0 10u {vdd})
+* the top's wiring with a 0 v probe in the reference current
+.subckt opened VDD VSS SP SN OUTP OUTN IREFO IREFI
+XAMP VDD VSS SP SN OUTP OUTN SP SN OUTP OUTN IREFO IREFI chargeamp
+.ends opened
+
+vdd vdd 0 dc {vdd} pwl(0 {flat*vdd} 10u {vdd})
 vdrive drive 0 dc 0
-xref vdd 0 irefo cgm_ref
-viref irefo iref 0
-xbias vdd 0 iref vbp vcp vcn vbn bias
-xota vdd 0 sn sp outp outn vbp vcp vcn vbn vcmc ota
-xcmfb vdd 0 outp outn vcmc vbp vcp cmfb
-xcfb sp outp sn outn 0 cfb_array
-xrfbp outp sp pseudo_r
-xrfbn outn sn pseudo_r
+xdut vdd 0 sp sn outp outn irefo irefi opened
+viref irefo irefi 0
 xsensor sp sn drive sensor qcor=0 qquad=0
 clp outp 0 2p
 cln outn 0 2p
-xc1 sp 0 cparasitic c=10f
-xc2 sn 0 cparasitic c=10f
-xc3 outp 0 cparasitic c=20f
-xc4 outn 0 cparasitic c=20f
+
+* the power-up transient that seeds the operating point is this bench's start-up run
+.include benches/seed.spice
+.include benches/seedrun.spice
 
 .control
 set wr_singlescale
 set wr_vecnames
-save vdd xref.ra outp outn viref#branch
-tran 20n 60u 0 50n
-let vres = v(vdd)-v(xref.ra)
+
+* final dc, the operating point itself
+op
+let vres = v(vdd)-v(xdut.xamp.xref.ra)
+let settle = v(xdut.xamp.settle)
+print sp sn outp outn vres settle > state.txt
+
+* the power-up run from the seeding transient
+setplot tran1
+let vres = v(vdd)-v(xdut.xamp.xref.ra)
 let iref = i(viref)
 let vcm = (v(outp)+v(outn))/2
-wrdata startup.txt vres iref vcm vdd
+let vd = v(outp)-v(outn)
+wrdata startup.txt vres iref vcm vdd vd sp sn
 .endc
 .end

@@ -80,3 +80,25 @@ A first noise deck, with ideal stand-ins for the reference and the pseudo-resist
 15.0 nV/rtHz at tt against a budget of 14. The pair's thermal noise dominated,
 followed by the sinks and the PMOS sources. Fix: the PMOS sources went to 20u/4u and the sinks to
 5.25 um length, and the pair to 640u/0.6u a side (gm 1.68 mS at tt). The noise bench now reads 9.3 nV/rtHz at tt.
+
+Cascodes in triode at 3.0 V
+---------------------------
+
+The first operating-point table of the whole circuit found both tail cascodes in triode at 3.0 V.
+Before any swing allowance, the OTA's tail cascode (XMTC) was 15 mV short of saturation at ss_hot
+and 32 mV short at ff and 3.0 V, and the CMFB's tail cascode was 188 mV short at ss_hot, 203 mV at
+ff and 3.0 V and 76 mV even at tt and 3.0 V. The NMOS sinks kept only 51 mV at ss_cold. The PMOS
+current sources had been made long against flicker noise (20u/4u for 50 uA), which put them at 0.6
+to 1.0 V of overdrive, and the long VCP diode then gave each source about 0.8 V. The tail sits a
+source-gate voltage above the input common mode of 0.45 VDD, so only about 1.0 V remains above it at
+3.0 V, and the source and cascode took more than that. The CMFB's error pair sits 0.8 V above the
+output common mode and fared worse.
+
+Fix: every PMOS source runs at 1.25 uA per square (four 4 um fingers at 2 um for each 10 uA), with a
+saturation voltage of 0.25 V at ss_hot instead of 0.62 V. The VCP diode is 4u/3.5u, which places the
+sources 0.13 to 0.23 V past saturation, and the VCN diode is 1u/5u, which gives the sinks at least
+0.12 V. The op bench subtracts each node's swing (75 mV at the tail and the pair, 0.12 V at the
+output cascodes), and after that every device of the OTA, bias and CMFB keeps at least 122 mV at the
+four corners and the crossings (see the Operating point document). In the 13 of 30 mismatch samples
+at ss_hot that found an operating point, the least margin is 109 mV. The noise at tt rose from 9.3
+to 9.6 nV/rtHz, because the sources' gm rose with the lower overdrive.

@@ -3,6 +3,7 @@ import numpy as np
 from measure import MeasureError
 from measure.post import F0, load, parser, run
 from measure.wrdata import scale
+from measure.state import require
 
 
 def at_frequency(frequency, values, target):
@@ -43,6 +44,7 @@ def corner_frequency(frequency, gain, top=F0):
 
 
 def measure(arguments):
+    require()
     data = load("gain.txt", ["frequency", "vd", "qdm", "cfb"])
     frequency = scale(data["frequency"], "frequency")
     vd, qdm, cfb = data["vd"], data["qdm"], data["cfb"]

@@ -3,6 +3,7 @@ import numpy as np
 from measure import MeasureError
 from measure.post import load, parser, run
 from measure.wrdata import scale
+from measure.state import require
 
 PROBE_TOLERANCE = 1e-4
 
@@ -45,6 +46,7 @@ def phase_margin(frequency, loop_gain):
 
 
 def measure(arguments):
+    require()
     data = load("loop.txt", ["frequency", "vx1", "vo1", "vx2", "vo2", "it2"])
     frequency = scale(data["frequency"], "frequency")
     check_probe(data["vx1"], data["vo1"], data["vx2"], data["vo2"])

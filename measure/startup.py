@@ -1,9 +1,11 @@
-import sys
+import os
+from pathlib import Path
 
 import numpy as np
 
 from measure import MeasureError
 from measure.post import load, parser, run
+from measure.state import check_log, read_state
 from measure.wrdata import scale
 
 TOLERANCE = 0.01
@@ -11,7 +13,7 @@ HOLD = 0.2
 IREF_WINDOW = (7e-6, 13e-6)
 VCM_FRACTION = 0.45
 VCM_TOLERANCE = 0.02
-LIMIT_US = 20
+INPUT_DELAY = 2e-3
 
 
 def settling_time(time, values, tolerance=TOLERANCE, hold=HOLD):
@@ -30,45 +32,67 @@ def settling_time(time, values, tolerance=TOLERANCE, hold=HOLD):
     return settled
 
 
-def settling_figure(name, signal, time, values, reason):
-    if reason is None:
-        settled = settling_time(time, values)
-        if settled is not None:
-            return (name, settled * 1e6), None
-        reason = f"{name}: {signal} does not stay within 1 % of its final value over the last 20 % of the run"
-    return (name, time[-1] * 1e6), reason
+def settled(name, signal, time, values):
+    moment = settling_time(time, values)
+    if moment is None:
+        raise MeasureError(f"{name}: {signal} does not stay within 1 % of its final value over the last 20 % of the run")
+    return moment
+
+
+def check_reference(iref):
+    low, high = IREF_WINDOW
+    if not low <= iref <= high:
+        raise MeasureError(f"t_ref_us: final iref {iref * 1e6:.4g} uA lies outside {low * 1e6:.0f} to {high * 1e6:.0f} uA")
+
+
+def check_common_mode(vcm, vdd):
+    target = VCM_FRACTION * vdd
+    if abs(vcm - target) > VCM_TOLERANCE * abs(target):
+        raise MeasureError(f"t_cm_us: final vcm {vcm:.4g} V lies more than 2 % from 0.45 vdd = {target:.4g} V")
+
+
+def ramp_end(time, vdd):
+    reached = np.flatnonzero(vdd >= 0.999 * vdd[-1])
+    if reached.size == 0 or vdd[-1] <= 0:
+        raise MeasureError("vdd never reaches its final value")
+    return time[reached[0]]
+
+
+def input_settling(time, inputs, finals, start):
+    # the worst distance of either input from its dc over the rest of the run
+    if time[-1] <= start:
+        raise MeasureError(f"the run ends at {time[-1] * 1e3:.4g} ms, before the inputs are judged at {start * 1e3:.4g} ms")
+    after = time >= start
+    return max(np.max(np.abs(values[after] - final)) for values, final in zip(inputs, finals))
 
 
 def measure(arguments):
-    data = load("startup.txt", ["time", "vres", "iref", "vcm", "vdd"])
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    check_log(Path(folder) / "run.log")
+    final = read_state(Path(folder) / "state.txt")
+    data = load("startup.txt", ["time", "vres", "iref", "vcm", "vdd", "vd", "sp", "sn"])
     time = scale(data["time"], "time", strict=False)
 
-    iref = data["iref"][-1]
-    iref_reason = None
-    if not IREF_WINDOW[0] <= iref <= IREF_WINDOW[1]:
-        iref_reason = f"t_ref_us: final iref {iref * 1e6:.4g} uA lies outside 7 to 13 uA"
+    check_reference(data["iref"][-1])
+    check_common_mode(data["vcm"][-1], data["vdd"][-1])
+    reference = settled("t_ref_us", "vres", time, data["vres"])
+    common_mode = settled("t_cm_us", "vcm", time, data["vcm"])
 
-    target = VCM_FRACTION * data["vdd"][-1]
-    vcm = data["vcm"][-1]
-    vcm_reason = None
-    if abs(vcm - target) > VCM_TOLERANCE * abs(target):
-        vcm_reason = f"t_cm_us: final vcm {vcm:.4g} V lies more than 2 % from 0.45 vdd = {target:.4g} V"
-
-    reference, iref_reason = settling_figure("t_ref_us", "vres", time, data["vres"], iref_reason)
-    common_mode, vcm_reason = settling_figure("t_cm_us", "vcm", time, data["vcm"], vcm_reason)
-    reasons = [reason for reason in (iref_reason, vcm_reason) if reason]
-
-    # a run-length figure stands for a failure, so it must exceed the limit
-    length_us = time[-1] * 1e6
-    if reasons and length_us <= LIMIT_US:
-        raise MeasureError(f"the run lasts {length_us:.4g} us, too short to report a failed start-up ({'; '.join(reasons)})")
-    for reason in reasons:
-        print(f"measure.startup: {reason}, so the run length is printed", file=sys.stderr)
-    return [reference, common_mode]
+    start = ramp_end(time, data["vdd"]) + INPUT_DELAY
+    inputs = input_settling(time, (data["sp"], data["sn"]), (final["sp"], final["sn"]), start)
+    offset = abs(data["vd"][-1] - (final["outp"] - final["outn"]))
+    return [
+        ("t_ref_us", reference * 1e6),
+        ("t_cm_us", common_mode * 1e6),
+        ("input_settle_mv", inputs * 1e3),
+        ("release_offset_mv", offset * 1e3),
+    ]
 
 
 def main(argv=None):
-    arguments = parser("startup", "Settling of the reference and the output common mode from startup.txt").parse_args(argv)
+    arguments = parser("startup", "Settling of the reference, the output common mode and the inputs from startup.txt").parse_args(argv)
     run("startup", measure, arguments)
 
 

@@ -5,6 +5,7 @@ import numpy as np
 from measure import MeasureError
 from measure.post import F0, OMEGA, load, parser, run
 from measure.wrdata import scale
+from measure.state import require
 
 PERIODS = 4
 STEPS_PER_PERIOD = 40
@@ -93,6 +94,57 @@ def supply_power(time, vdd, idd, periods=PERIODS):
     return power
 
 
+def element_curve(voltage, current, points=201):
+    # the pseudo-resistor's current against its voltage, as the signal traces it; the same voltage is
+    # reached rising and falling, so samples are averaged in narrow bins
+    edges = np.linspace(voltage.min(), voltage.max(), points + 1)
+    index = np.clip(np.digitize(voltage, edges) - 1, 0, points - 1)
+    count = np.bincount(index, minlength=points)
+    filled = count > 0
+    mean_voltage = np.bincount(index, weights=voltage, minlength=points)[filled] / count[filled]
+    mean_current = np.bincount(index, weights=current, minlength=points)[filled] / count[filled]
+    return mean_voltage, mean_current
+
+
+def dc_shift(time, voltage, current, periods=PERIODS):
+    # the dc offset at which the element's mean current over the signal vanishes, which the input
+    # settles to over the feedback time constant
+    window_time, window_voltage = last_periods(time, voltage, periods)
+    _, window_current = last_periods(time, current, periods)
+    if np.ptp(window_voltage) == 0 or np.ptp(window_current) == 0:
+        raise MeasureError("the pseudo-resistor's voltage or current does not move over the window")
+    curve_voltage, curve_current = element_curve(window_voltage, window_current)
+
+    if curve_voltage.size < 4:
+        raise MeasureError("the pseudo-resistor's voltage spans too few distinct values over the window")
+    # end slopes from the outer tenth of the curve, never negative: the element is passive
+    span = max(2, curve_voltage.size // 10)
+    low_slope = max(0.0, np.polyfit(curve_voltage[:span], curve_current[:span], 1)[0])
+    high_slope = max(0.0, np.polyfit(curve_voltage[-span:], curve_current[-span:], 1)[0])
+
+    def element(voltage):
+        # carried on straight past either end of the traced range
+        inside = np.interp(voltage, curve_voltage, curve_current)
+        below = curve_current[0] + low_slope * (voltage - curve_voltage[0])
+        above = curve_current[-1] + high_slope * (voltage - curve_voltage[-1])
+        return np.where(voltage < curve_voltage[0], below, np.where(voltage > curve_voltage[-1], above, inside))
+
+    def mean_current(offset):
+        return average(window_time, element(window_voltage + offset))
+
+    reach = np.ptp(window_voltage) / 2
+    low, high = -reach, reach
+    if np.sign(mean_current(low)) == np.sign(mean_current(high)):
+        raise MeasureError(f"no offset within {reach * 1e3:.3g} mV brings the pseudo-resistor's mean current to zero")
+    for _ in range(60):
+        middle = (low + high) / 2
+        if np.sign(mean_current(middle)) == np.sign(mean_current(low)):
+            low = middle
+        else:
+            high = middle
+    return abs((low + high) / 2)
+
+
 def measure(arguments):
     periods = arguments.periods
     if periods is None:
@@ -103,12 +155,17 @@ def measure(arguments):
     if periods < 1:
         raise MeasureError(f"{periods} periods asked for, at least 1 is needed")
 
-    data = load("tran.txt", ["time", "vd", "idm", "vcfb", "icfb", "vdd", "idd"])
+    require()
+    data = load("tran.txt", ["time", "vd", "idm", "vcfb", "icfb", "vdd", "idd", "ifbp", "ifbn", "vabp", "vabn"])
     time = scale(data["time"], "time", strict=False)
     check_steps(time, periods)
     error = charge_gain_error(time, data["vd"], data["idm"], data["vcfb"], data["icfb"], periods)
     power = supply_power(time, data["vdd"], data["idd"], periods)
-    return [("gain_err_pct", error), ("p_mw", power * 1e3)]
+    shift = max(
+        dc_shift(time, data["vabp"], data["ifbp"], periods),
+        dc_shift(time, data["vabn"], data["ifbn"], periods),
+    )
+    return [("gain_err_pct", error), ("p_mw", power * 1e3), ("dc_shift_mv", shift * 1e3)]
 
 
 def main(argv=None):

@@ -1,3 +1,7 @@
+import math
+import re
+from pathlib import Path
+
 import numpy as np
 
 from measure import MeasureError
@@ -85,3 +89,29 @@ def write(path, columns):
         handle.write(" " + " ".join(f"{name:<15s}" for name in names).rstrip() + "\n")
         for row in table:
             handle.write(" " + " ".join(f"{value:15.8e}" for value in row) + "\n")
+
+
+def read_printed(path, names):
+    # lines of "name = value", as ngspice's print writes them for single values
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    values = {}
+    for number, line in enumerate(lines, start=1):
+        if not line.strip():
+            continue
+        match = re.fullmatch(r"\s*(\S+) = (\S+)\s*", line)
+        if not match:
+            raise MeasureError(f"{path} line {number} is not 'name = value'")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise MeasureError(f"{path} line {number}: '{match.group(2)}' is not a number") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{path} line {number}: {match.group(1)} is {value}")
+        values[match.group(1).lower()] = value
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"{path} lacks {', '.join(missing)}")
+    return values

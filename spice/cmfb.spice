@@ -29,8 +29,10 @@ XRD18 NR17 NR18 VSS rhigh w=0.5u l=100u
 XRD19 NR18 NR19 VSS rhigh w=0.5u l=100u
 XRD20 NR19 VSS VSS rhigh w=0.5u l=100u
 
-* error amplifier tail, 20 uA at the ota's source density
-XMT ET VBP VDD VDD sg13_hv_pmos w=8u l=4u ng=2
+* error amplifier tail, 20 uA at the ota's source and cascode densities
+* the low-overdrive source leaves the cascode 0.14 V past saturation at 3.0 V and 80 C, where the
+* error pair's sources sit 0.8 V above the output common mode
+XMT ET VBP VDD VDD sg13_hv_pmos w=32u l=2u ng=8
 XMTC ETAIL VCP ET VDD sg13_hv_pmos w=8u l=0.5u ng=1
 
 * error pair, weak inversion for headroom at 3.0 V and 80 C

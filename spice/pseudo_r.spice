@@ -1,18 +1,28 @@
-.subckt pseudo_r A B
+.subckt pseudo_r A B VTUNE VFLOOR VPR SETTLE VDD VSS
 
-* core, in series through x
-* gate and well on the outer node: the device on the higher side sits at vgs = 0 and caps the current,
-* so swing raises R instead of lowering it
-* minimum size gives 17 Gohm at ff_hot, four times the 4 Gohm that noise needs
-XM1 X A A A sg13_hv_pmos w=0.3u l=0.6u ng=1
-XM2 X B B B sg13_hv_pmos w=0.3u l=0.6u ng=1
+* core, in series through mid
+* each gate sits a fixed shift below its own terminal and each well is on that terminal, so the
+* element is odd in v(a)-v(b) and saturates at the forward current, about 4 pA
+* 2 um2 each keeps the threshold spread near 3 mV
+XMA MID GA A A sg13_hv_pmos w=1u l=2u ng=1
+XMB MID GB B B sg13_hv_pmos w=1u l=2u ng=1
 
-* start-up junctions
-* p+ of one node in the other's well conducts past 0.5 V (80 to 100 uA at 1.5 V)
-* gate on the well keeps oxide capacitance off A-B, 0.9 fF across C_FB in all
-XM3 B A B A sg13_hv_pmos w=0.3u l=0.4u ng=1
-XM4 A B A B sg13_hv_pmos w=0.3u l=0.4u ng=1
+* gate shift, a side
+* follower up from the terminal, long diode down to the gate: the thresholds cancel and vtune sets
+* the shift through the diode's current, 20 nA at ff_hot to 160 nA at ss_cold
+XMFA VSS A FA FA sg13_hv_pmos w=2u l=4u ng=1
+XMDA GA GA FA FA sg13_hv_pmos w=0.5u l=16u ng=1
+XMUA FA VPR VDD VDD sg13_hv_pmos w=2u l=5u ng=2
+XMNA GA VTUNE KA VSS sg13_hv_nmos w=1u l=25u ng=1
+XMKA KA VFLOOR VSS VSS sg13_hv_nmos w=30u l=2u ng=2
+XMLA GA VFLOOR VSS VSS sg13_hv_nmos w=2u l=8u ng=1
+XMSA GA SETTLE VSS VSS sg13_hv_nmos w=1u l=1u ng=1
 
-* Both wells are local (A holds M1 and M3, B holds M2 and M4), never VDD. The B well's substrate
-* leakage flows through the core and shifts the input dc, so that well holds only two minimum devices.
+XMFB VSS B FB FB sg13_hv_pmos w=2u l=4u ng=1
+XMDB GB GB FB FB sg13_hv_pmos w=0.5u l=16u ng=1
+XMUB FB VPR VDD VDD sg13_hv_pmos w=2u l=5u ng=2
+XMNB GB VTUNE KB VSS sg13_hv_nmos w=1u l=25u ng=1
+XMKB KB VFLOOR VSS VSS sg13_hv_nmos w=30u l=2u ng=2
+XMLB GB VFLOOR VSS VSS sg13_hv_nmos w=2u l=8u ng=1
+XMSB GB SETTLE VSS VSS sg13_hv_nmos w=1u l=1u ng=1
 .ends pseudo_r

@@ -19,6 +19,7 @@ PERIOD = 1 / F0
 def post(monkeypatch, capsys):
     # every module runs once as python3 -m in a child process; other cases call its main() in this one
     def launch(module, folder, *arguments, environment=None, external=False):
+        settled_state(folder)
         monkeypatch.setenv("SIGNOFF_DIR", str(folder))
         monkeypatch.delenv("MEASURE_PERIODS", raising=False)
         for name, value in (environment or {}).items():
@@ -41,6 +42,15 @@ def post(monkeypatch, capsys):
         return subprocess.CompletedProcess(module, code, captured.out, captured.err)
 
     return launch
+
+
+def settled_state(folder, **values):
+    # the operating point that every bench with an op leaves beside its data
+    state = {"sp": 1.485, "sn": 1.486, "outp": 1.485, "outn": 1.485, "vres": 0.043, "settle": 0.001} | values
+    if not (folder / "state.txt").exists() or values:
+        (folder / "state.txt").write_text("".join(f"{name} = {value}\n" for name, value in state.items()))
+    if not (folder / "run.log").exists():
+        (folder / "run.log").write_text("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
 
 
 def figures(result):
@@ -112,6 +122,10 @@ def tran_data(folder, periods=10, gain=1.02, idd_sign=1):
         "icfb": 0.95e-12 * 0.1 * OMEGA * np.cos(OMEGA * time),
         "vdd": np.full(time.size, 3.3),
         "idd": idd_sign * (4e-4 + 5e-5 * np.sin(2 * OMEGA * time)),
+        "ifbp": 1e-10 * (0.05 * np.sin(OMEGA * time) + 0.004),
+        "ifbn": 1e-10 * (0.05 * np.cos(OMEGA * time) - 0.002),
+        "vabp": 0.05 * np.sin(OMEGA * time),
+        "vabn": 0.05 * np.cos(OMEGA * time),
     }
     write(folder / "tran.txt", columns)
 
@@ -119,19 +133,21 @@ def tran_data(folder, periods=10, gain=1.02, idd_sign=1):
 def test_tran(tmp_path, post):
     tran_data(tmp_path)
     values = figures(post("tran", tmp_path, external=True))
-    assert list(values) == ["gain_err_pct", "p_mw"]
+    assert list(values) == ["gain_err_pct", "p_mw", "dc_shift_mv"]
     assert values["gain_err_pct"] == pytest.approx(2, abs=0.02)
+    assert values["dc_shift_mv"] == pytest.approx(4, abs=0.05)
     assert values["p_mw"] == pytest.approx(1.32, rel=1e-4)
     assert figures(post("tran", tmp_path, "--periods", "9"))["gain_err_pct"] == pytest.approx(2, abs=0.02)
 
 
-def test_tran_on_ngspice_output(tmp_path, post):
-    # tran_ngspice.txt was written by ngspice 45 (tran with a 0.5 us maximum step, wrdata): vd is
-    # -1.03 times the voltage on 1 pF charged by idm, and the spare is 1 pF driven with 0.2 V
-    (tmp_path / "tran.txt").write_text((ROOT / "tests/cases/tran_ngspice.txt").read_text())
+def test_tran_on_ngspice_output(tmp_path, post, ngspice_case):
+    # tran_ngspice.cir: vd is -1.03 times the voltage on 1 pF charged by idm, the spare is 1 pF driven
+    # with 0.2 V, and the element is 10 Gohm carrying 0.3 pA more than its voltage gives
+    (tmp_path / "tran.txt").write_text(ngspice_case("tran_ngspice").read_text())
     values = figures(post("tran", tmp_path))
     assert values["gain_err_pct"] == pytest.approx(3, abs=0.01)
     assert values["p_mw"] == pytest.approx(1.32, rel=1e-4)
+    assert values["dc_shift_mv"] == pytest.approx(3, abs=0.05)
 
 
 def test_tran_failures(tmp_path, post):
@@ -146,52 +162,83 @@ def test_tran_failures(tmp_path, post):
     failed(post("tran", tmp_path), "line 5 has 3 fields")
 
 
-def startup_data(folder, length=60e-6, iref_final=10e-6, vcm_final=None, vcm_wobble=0.0):
-    time = np.linspace(0, length, 6001)
+def startup_data(folder, length=3e-3, vdd_final=3.3, iref_final=10e-6, iref_peak=None, vcm_final=None, vcm_wobble=0.0,
+                 input_step=0.004, vd_end=1e-4):
+    time = np.concatenate((np.linspace(0, 60e-6, 6001), np.linspace(60e-6, length, 3001)[1:]))
     ramp = np.minimum(time / 10e-6, 1)
-    vdd = 3.3 * ramp
     rise = 1 - np.exp(-np.maximum(time - 4e-6, 0) / 1.5e-6)
+    iref = iref_final * rise
+    if iref_peak is not None:
+        # an overshoot well before the end, so only the final value tells the run's state
+        iref = iref + (iref_peak - iref_final) * np.exp(-((time - 20e-6) / 3e-6) ** 2)
     if vcm_final is None:
-        vcm_final = 0.45 * 3.3
+        vcm_final = 0.45 * vdd_final
+    # the inputs follow the outputs until the release at 1 ms, then sit input_step away and decay
+    release = np.where(time > 1e-3, input_step * np.exp(-(time - 1e-3) / 0.04), 0)
     columns = {
         "time": time,
         "vres": 0.25 * rise,
-        "iref": iref_final * rise,
+        "iref": iref,
         "vcm": vcm_final * (1 - np.exp(-time / 3e-6)) * (1 + vcm_wobble * np.sin(2 * np.pi * time / 6e-6)),
-        "vdd": vdd,
+        "vdd": vdd_final * ramp,
+        "vd": np.where(time > 1e-3, vd_end, 0),
+        "sp": vcm_final * (1 - np.exp(-time / 3e-6)) + release,
+        "sn": vcm_final * (1 - np.exp(-time / 3e-6)) - 0.5 * release,
     }
     write(folder / "startup.txt", columns)
+    settled_state(folder, sp=vcm_final, sn=vcm_final, outp=vcm_final, outn=vcm_final)
 
 
 def test_startup(tmp_path, post):
     startup_data(tmp_path)
     result = post("startup", tmp_path, external=True)
     values = figures(result)
-    assert list(values) == ["t_ref_us", "t_cm_us"]
+    assert list(values) == ["t_ref_us", "t_cm_us", "input_settle_mv", "release_offset_mv"]
     assert values["t_ref_us"] == pytest.approx(4 + 1.5 * np.log(100), abs=0.02)
     assert values["t_cm_us"] == pytest.approx(3 * np.log(100), abs=0.02)
+    # the worst input after 2.01 ms is sp, 4 mV decayed over 1.01 ms of a 40 ms time constant
+    assert values["input_settle_mv"] == pytest.approx(4 * np.exp(-1.01e-3 / 0.04), abs=0.002)
+    assert values["release_offset_mv"] == pytest.approx(0.1, abs=1e-6)
     assert result.stderr == ""
 
 
+@pytest.mark.parametrize("side", [-1, 1])
+@pytest.mark.parametrize("percent, passes", [(1.5, True), (2.5, False)])
+def test_common_mode_window_at_low_supply(tmp_path, post, side, percent, passes):
+    startup_data(tmp_path, vdd_final=3.0, vcm_final=0.45 * 3.0 * (1 + side * percent / 100))
+    result = post("startup", tmp_path)
+    if passes:
+        assert figures(result)["t_cm_us"] == pytest.approx(3 * np.log(100), abs=0.02)
+    else:
+        failed(result, "more than 2 % from 0.45 vdd = 1.35 V")
+
+
 @pytest.mark.parametrize(
-    "settings, expected, reason",
+    "settings, passes",
     [
-        ({"iref_final": 3e-6}, {"t_ref_us": 60, "t_cm_us": 13.82}, "final iref 3 uA"),
-        ({"iref_final": 14e-6}, {"t_ref_us": 60, "t_cm_us": 13.82}, "final iref 14 uA"),
-        ({"vcm_final": 3.3}, {"t_ref_us": 10.91, "t_cm_us": 60}, "final vcm 3.3 V"),
-        ({"vcm_wobble": 0.05}, {"t_ref_us": 10.91, "t_cm_us": 60}, "vcm does not stay within 1 %"),
+        ({"iref_final": 10e-6, "iref_peak": 14e-6}, True),
+        ({"iref_final": 14e-6, "iref_peak": 10e-6}, False),
+        ({"iref_final": 6e-6, "iref_peak": 10e-6}, False),
     ],
 )
-def test_startup_prints_run_length(tmp_path, post, settings, expected, reason):
+def test_reference_window_takes_the_final_value(tmp_path, post, settings, passes):
     startup_data(tmp_path, **settings)
     result = post("startup", tmp_path)
-    assert figures(result) == pytest.approx(expected, abs=0.01)
-    assert reason in result.stderr
+    if passes:
+        assert "t_ref_us" in figures(result)
+    else:
+        failed(result, "lies outside 7 to 13 uA")
 
 
 def test_startup_failures(tmp_path, post):
-    startup_data(tmp_path, length=18e-6, iref_final=1e-6)
-    failed(post("startup", tmp_path, external=True), "too short to report")
+    startup_data(tmp_path, vcm_wobble=0.05)
+    failed(post("startup", tmp_path, external=True), "vcm does not stay within 1 %")
+    startup_data(tmp_path, length=1.5e-3)
+    failed(post("startup", tmp_path), "before the inputs are judged")
+    startup_data(tmp_path)
+    (tmp_path / "run.log").write_text("Note: Transient op started\n")
+    failed(post("startup", tmp_path), "transient operating point")
+    (tmp_path / "run.log").write_text("Note: Dynamic gmin stepping completed\n")
     (tmp_path / "startup.txt").write_text(" time vres iref vcm\n 0 0 0 0\n 1e-6 0 0 0\n")
     failed(post("startup", tmp_path), "lacks column vdd")
 
@@ -237,3 +284,34 @@ def test_loop_failures(tmp_path, post):
     failed(post("loop", tmp_path, external=True), "reversed")
     (tmp_path / "loop.txt").write_text(" frequency vx1 vx1\n 1 0.5 0\n 2 0.5 0\n")
     failed(post("loop", tmp_path), "lacks column vo1")
+
+
+def test_guards_against_empty_signals(tmp_path, post):
+    # zero charge and zero gain
+    gain_data(tmp_path)
+    data = (tmp_path / "gain.txt").read_text().splitlines()
+    zeroed = [data[0]] + [" ".join(fields[:3] + ["0", "0"] + fields[5:]) for fields in (line.split() for line in data[1:])]
+    (tmp_path / "gain.txt").write_text("\n".join(zeroed) + "\n")
+    failed(post("gain", tmp_path), "qdm is zero")
+    gain_data(tmp_path, gain=0.0)
+    failed(post("gain", tmp_path), "charge gain is zero")
+
+    # a loop whose return ratio comes out infinite, and a missing component at f0
+    loop_data(tmp_path)
+    rows = (tmp_path / "loop.txt").read_text().splitlines()
+    header = rows[0].split()
+    column = header.index("it2")
+    broken = [rows[0]] + [" ".join(f if index not in (column, column + 1) else ("1" if index == column else "0") for index, f in enumerate(line.split())) for line in rows[1:]]
+    (tmp_path / "loop.txt").write_text("\n".join(broken) + "\n")
+    failed(post("loop", tmp_path), "zero or infinite")
+
+    tran_data(tmp_path)
+    rows = (tmp_path / "tran.txt").read_text().splitlines()
+    column = rows[0].split().index("vcfb")
+    flat = [rows[0]] + [" ".join("0" if index == column else f for index, f in enumerate(line.split())) for line in rows[1:]]
+    (tmp_path / "tran.txt").write_text("\n".join(flat) + "\n")
+    failed(post("tran", tmp_path), "no component at f0")
+
+    # fewer than one period
+    tran_data(tmp_path)
+    failed(post("tran", tmp_path, "--periods", "0"), "at least 1 is needed")

@@ -87,10 +87,10 @@ def closed_form(frequency, gm_pole=40e6):
     return y["gm"] * divider / (y["output"] + y["network"] + divider * y["input"])
 
 
-def test_ngspice_probe_runs():
-    # loop_ngspice.txt was written by ngspice 45 (ac, wrdata) from this network with a constant gm,
+def test_ngspice_probe_runs(ngspice_case):
+    # loop_ngspice.cir is this network with a constant gm,
     # probed by Vt x o and It 0 x as the benches place them
-    data = read(CASES / "loop_ngspice.txt")
+    data = read(ngspice_case("loop_ngspice"))
     check_probe(data["vx1"], data["vo1"], data["vx2"], data["vo2"])
     loop_gain = return_ratio(data["vx1"], data["vo1"], data["it2"])
     assert np.allclose(loop_gain, closed_form(data["frequency"], np.inf), rtol=1e-5, atol=0)

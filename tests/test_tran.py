@@ -3,7 +3,7 @@ import pytest
 
 from measure import MeasureError
 from measure.post import F0, OMEGA
-from measure.tran import amplitude, charge_gain_error, check_steps, supply_power
+from measure.tran import amplitude, charge_gain_error, check_steps, dc_shift, supply_power
 
 PERIOD = 1 / F0
 
@@ -66,3 +66,47 @@ def test_supply_power_over_whole_periods():
     assert supply_power(time, vdd, idd) == pytest.approx(1.32e-3, rel=1e-4)
     with pytest.raises(MeasureError, match="not positive"):
         supply_power(time, vdd, -idd)
+
+
+def saturating(voltage, forward=4e-12, reverse=6e-12, width=0.03):
+    return np.where(voltage > 0, forward, reverse) * np.tanh(voltage / width)
+
+
+def offset_by_brute_force(amplitude, **element):
+    # mean current of the analytic element over a densely sampled period, bisected on the offset
+    phase = np.linspace(0, 2 * np.pi, 200001)[:-1]
+    low, high = -amplitude, amplitude
+    for _ in range(60):
+        middle = (low + high) / 2
+        if np.mean(saturating(amplitude * np.sin(phase) + middle, **element)) > 0:
+            high = middle
+        else:
+            low = middle
+    return abs((low + high) / 2)
+
+
+@pytest.mark.parametrize("forward, reverse", [(4e-12, 6e-12), (6e-12, 4e-12), (5e-12, 5e-12)])
+def test_dc_shift_of_a_saturating_element(forward, reverse):
+    time = uneven_time(6, 12000)
+    voltage = 0.07 * np.sin(OMEGA * time + 0.3)
+    current = saturating(voltage, forward, reverse)
+    expected = offset_by_brute_force(0.07, forward=forward, reverse=reverse)
+    assert dc_shift(time, voltage, current) == pytest.approx(expected, abs=5e-4)
+    if forward != reverse:
+        assert expected > 5e-3
+
+
+def test_dc_shift_of_a_linear_element_is_its_offset():
+    time = uneven_time(6, 6000)
+    voltage = 0.05 * np.sin(OMEGA * time)
+    assert dc_shift(time, voltage, 1e-10 * (voltage - 0.002)) == pytest.approx(2e-3, rel=1e-3)
+    assert dc_shift(time, voltage, 1e-10 * (voltage + 0.002)) == pytest.approx(2e-3, rel=1e-3)
+
+
+def test_dc_shift_needs_a_moving_element():
+    time = uneven_time(6, 2000)
+    with pytest.raises(MeasureError, match="does not move"):
+        dc_shift(time, np.zeros(time.size), np.ones(time.size))
+    with pytest.raises(MeasureError, match="no offset"):
+        voltage = 0.05 * np.sin(OMEGA * time)
+        dc_shift(time, voltage, 1e-12 + 0 * voltage + 1e-15 * voltage)

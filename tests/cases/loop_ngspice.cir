@@ -1,4 +1,4 @@
-tian probe check on a known loop, generator of loop_ngspice.txt (ngspice -b loop_ngspice.cir)
+tian probe check on a known loop, made into loop_ngspice.txt by the tests
 Ro o 0 100k
 Co o 0 2p
 G1 o 0 c 0 1m

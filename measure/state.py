@@ -1,0 +1,59 @@
+import os
+from pathlib import Path
+
+from measure import MeasureError
+from measure.post import parser, run
+from measure.wrdata import read_printed
+
+INPUT_WINDOW = 0.05
+REFERENCE_WINDOW = (0.02, 0.08)
+SETTLE_RELEASED = 0.3
+FALLBACK = "Transient op started"
+NAMES = ("sp", "sn", "outp", "outn", "vres", "settle")
+
+
+def read_state(path):
+    return read_printed(path, NAMES)
+
+
+def check_log(path):
+    try:
+        text = Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    if FALLBACK in text:
+        raise MeasureError("ngspice fell back to a transient operating point, so the state is not the circuit's")
+
+
+def check_state(values):
+    output_cm = (values["outp"] + values["outn"]) / 2
+    offset = max(abs(values["sp"] - output_cm), abs(values["sn"] - output_cm))
+    if offset > INPUT_WINDOW:
+        raise MeasureError(f"an input sits {offset * 1e3:.4g} mV from the output common mode (at most {INPUT_WINDOW * 1e3:.0f} mV)")
+    low, high = REFERENCE_WINDOW
+    if not low <= values["vres"] <= high:
+        raise MeasureError(f"the reference resistor carries {values['vres'] * 1e3:.4g} mV, outside {low * 1e3:.0f} to {high * 1e3:.0f} mV: the reference is not running")
+    if values["settle"] > SETTLE_RELEASED:
+        raise MeasureError(f"settle is at {values['settle']:.4g} V, so the pseudo-resistors are still held low")
+    return offset
+
+
+def require():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    check_log(Path(folder) / "run.log")
+    return check_state(read_state(Path(folder) / "state.txt"))
+
+
+def measure(arguments):
+    return [("input_offset_mv", require() * 1e3)]
+
+
+def main(argv=None):
+    arguments = parser("state", "Checks that the operating point in state.txt and run.log is the intended one").parse_args(argv)
+    run("state", measure, arguments)
+
+
+if __name__ == "__main__":
+    main()

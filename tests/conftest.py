@@ -1,0 +1,31 @@
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.fixture(scope="session")
+def ngspice_case(tmp_path_factory):
+    # the simulator's own output for the cases in tests/cases, made afresh on every test run
+    folder = tmp_path_factory.mktemp("ngspice")
+    made = {}
+
+    def make(name):
+        if name not in made:
+            if shutil.which("ngspice") is None:
+                pytest.fail("ngspice is not on the path, so the simulator's test cases cannot be made")
+            deck = CASES / f"{name}.cir"
+            shutil.copy(deck, folder / deck.name)
+            result = subprocess.run(
+                ["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=120
+            )
+            output = folder / f"{name}.txt"
+            if result.returncode != 0 or not output.exists():
+                pytest.fail(f"ngspice did not write {output.name}: {result.stderr.strip()[-300:]}")
+            made[name] = output
+        return made[name]
+
+    return make
