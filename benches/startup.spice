@@ -36,6 +36,7 @@ let vres = v(vdd)-v(xdut.xamp.xref.ra)
 let iref = i(viref)
 let vcm = (v(outp)+v(outn))/2
 let vd = v(outp)-v(outn)
-wrdata startup.txt vres iref vcm vdd vd sp sn
+let settle = v(xdut.xamp.settle)
+wrdata startup.txt vres iref vcm vdd vd sp sn settle
 .endc
 .end

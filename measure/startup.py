@@ -14,6 +14,7 @@ IREF_WINDOW = (7e-6, 13e-6)
 VCM_FRACTION = 0.45
 VCM_TOLERANCE = 0.02
 INPUT_DELAY = 2e-3
+RELEASE_LEAD = 20e-6
 
 
 def settling_time(time, values, tolerance=TOLERANCE, hold=HOLD):
@@ -66,13 +67,25 @@ def input_settling(time, inputs, finals, start):
     return max(np.max(np.abs(values[after] - final)) for values, final in zip(inputs, finals))
 
 
+def release_step(time, settle, vd, lead=RELEASE_LEAD):
+    # the differential output just before the settle release against the end of the run
+    peak = int(np.argmax(settle))
+    fallen = np.flatnonzero(settle[peak:] < settle[peak] / 2)
+    if settle[peak] <= 0 or fallen.size == 0:
+        raise MeasureError("settle never rises and falls again, so the release is not in the run")
+    release = time[peak + fallen[0]]
+    if release - lead < time[0] or time[-1] - release < 2 * lead:
+        raise MeasureError(f"the release at {release * 1e3:.4g} ms is too near an end of the run")
+    return abs(vd[-1] - np.interp(release - lead, time, vd))
+
+
 def measure(arguments):
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise MeasureError("SIGNOFF_DIR is not set")
     check_log(Path(folder) / "run.log")
     final = read_state(Path(folder) / "state.txt")
-    data = load("startup.txt", ["time", "vres", "iref", "vcm", "vdd", "vd", "sp", "sn"])
+    data = load("startup.txt", ["time", "vres", "iref", "vcm", "vdd", "vd", "sp", "sn", "settle"])
     time = scale(data["time"], "time", strict=False)
 
     check_reference(data["iref"][-1])
@@ -82,7 +95,7 @@ def measure(arguments):
 
     start = ramp_end(time, data["vdd"]) + INPUT_DELAY
     inputs = input_settling(time, (data["sp"], data["sn"]), (final["sp"], final["sn"]), start)
-    offset = abs(data["vd"][-1] - (final["outp"] - final["outn"]))
+    offset = release_step(time, data["settle"], data["vd"])
     return [
         ("t_ref_us", reference * 1e6),
         ("t_cm_us", common_mode * 1e6),

@@ -182,6 +182,7 @@ def startup_data(folder, length=3e-3, vdd_final=3.3, iref_final=10e-6, iref_peak
         "vcm": vcm_final * (1 - np.exp(-time / 3e-6)) * (1 + vcm_wobble * np.sin(2 * np.pi * time / 6e-6)),
         "vdd": vdd_final * ramp,
         "vd": np.where(time > 1e-3, vd_end, 0),
+        "settle": np.where(time < 1e-3, 3.3 * np.minimum(time / 20e-6, 1), 0),
         "sp": vcm_final * (1 - np.exp(-time / 3e-6)) + release,
         "sn": vcm_final * (1 - np.exp(-time / 3e-6)) - 0.5 * release,
     }
@@ -235,6 +236,12 @@ def test_startup_failures(tmp_path, post):
     failed(post("startup", tmp_path, external=True), "vcm does not stay within 1 %")
     startup_data(tmp_path, length=1.5e-3)
     failed(post("startup", tmp_path), "before the inputs are judged")
+    startup_data(tmp_path)
+    rows = (tmp_path / "startup.txt").read_text().splitlines()
+    column = rows[0].split().index("settle")
+    held = [rows[0]] + [" ".join("3.3" if index == column else f for index, f in enumerate(line.split())) for line in rows[1:]]
+    (tmp_path / "startup.txt").write_text("\n".join(held) + "\n")
+    failed(post("startup", tmp_path), "release is not in the run")
     startup_data(tmp_path)
     (tmp_path / "run.log").write_text("Note: Transient op started\n")
     failed(post("startup", tmp_path), "transient operating point")
