@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim op test unit signoff pending clean layout plots rules
+.PHONY: all sim op test unit signoff pending clean layout plots rules crossings records-mismatch records-sideband
 
 all: sim
 
@@ -24,6 +24,55 @@ op:
 	$(OP) --corner ff_hot --at temp=-40 --out build/op/ff_cold || status=1; \
 	$(OP) --corner tt --at vdd=3.0 --out build/op/tt_3v0 || status=1; \
 	$(PYTHON) -m measure.op_page doc/operating_point.rst $(OP_RUNS) || status=1; \
+	exit $$status
+
+# records outside CI: each call writes its command beside its own output folder for the page
+CROSSING_CALL := signoff sim signoff/records/crossings.toml startup op gain dmloop cmloop noise -j 3
+CROSSING_RUNS := ss_cold:ss_cold: ff_hot_3.0V:ff_hot:vdd=3.0 ff_hot_-40C:ff_hot:temp=-40 \
+	ss_hot_3.6V:ss_hot:vdd=3.6 ss_bcs_cold:ss_bcs_cold: ss_bcs_cold_3.6V:ss_bcs_cold:vdd=3.6 \
+	ss_bcs_hot:ss_bcs_hot: ss_bcs_hot_3.6V:ss_bcs_hot:vdd=3.6 ff_wcs_hot:ff_wcs_hot: \
+	ff_wcs_hot_3.0V:ff_wcs_hot:vdd=3.0 ff_wcs_cold:ff_wcs_cold: ff_wcs_cold_3.0V:ff_wcs_cold:vdd=3.0
+run_names = $(foreach run,$(1),$(firstword $(subst :, ,$(run)))=$(2)/$(firstword $(subst :, ,$(run))))
+
+crossings:
+	@status=0; \
+	rm -rf build/crossings; mkdir -p build/crossings; \
+	for run in $(CROSSING_RUNS); do \
+		name=$${run%%:*}; rest=$${run#*:}; corner=$${rest%%:*}; at=$${rest#*:}; \
+		call="$(CROSSING_CALL) --corner $$corner$${at:+ --at $$at} --out build/crossings/$$name"; \
+		echo "$$call"; echo "$$call" > build/crossings/$$name.command; \
+		$$call > build/crossings/$$name.log 2>&1 || status=1; \
+	done; \
+	$(PYTHON) -m measure.records crossings doc/crossings.rst "make crossings" \
+		$(call run_names,$(CROSSING_RUNS),build/crossings) || status=1; \
+	exit $$status
+
+MISMATCH_SUPPLY := signoff sim signoff/laggyrofront.toml cmrr psrr --samples 30 -j 3
+MISMATCH_GAIN := signoff sim signoff/records/mismatch.toml gain --samples 30 -j 3
+MISMATCH_RUNS := supply_ss_hot:ss_hot supply_ff_hot:ff_hot gain_ss_cold:ss_cold gain_ff_hot:ff_hot
+
+records-mismatch:
+	@status=0; \
+	rm -rf build/mismatch; mkdir -p build/mismatch; \
+	for run in $(MISMATCH_RUNS); do \
+		name=$${run%%:*}; corner=$${run#*:}; \
+		case $$name in supply_*) bench="$(MISMATCH_SUPPLY)";; *) bench="$(MISMATCH_GAIN)";; esac; \
+		call="$$bench --corner $$corner --out build/mismatch/$$name"; \
+		echo "$$call"; echo "$$call" > build/mismatch/$$name.command; \
+		$$call > build/mismatch/$$name.log 2>&1 || status=1; \
+	done; \
+	$(PYTHON) -m measure.records mismatch doc/mismatch.rst "make records-mismatch" \
+		$(call run_names,$(MISMATCH_RUNS),build/mismatch) || status=1; \
+	exit $$status
+
+SIDEBAND_CALL := signoff sim signoff/records/sideband.toml sideband --corner tt,ss_hot,ff_hot -j 3 --out build/sideband/corners
+
+records-sideband:
+	@status=0; \
+	rm -rf build/sideband; mkdir -p build/sideband; \
+	echo "$(SIDEBAND_CALL)"; echo "$(SIDEBAND_CALL)" > build/sideband/corners.command; \
+	$(SIDEBAND_CALL) > build/sideband/corners.log 2>&1 || status=1; \
+	$(PYTHON) -m measure.records sideband doc/sideband.rst "make records-sideband" corners=build/sideband/corners || status=1; \
 	exit $$status
 
 layout:

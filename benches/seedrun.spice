@@ -2,6 +2,7 @@
 * power-up, then the settle state just before the release as the next operating point's seed
 option method=gear reltol=1e-4
 tran 1u 3m 0 1u uic
+* a bench may list release in may_fail: with no release in the run, the seed comes from its end
 let release = 3m
 meas tran release when v(xdut.xamp.settle)=1 fall=1
 let last = mean(time lt (release-20u))*length(time)-1

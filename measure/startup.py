@@ -1,4 +1,5 @@
 import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -33,23 +34,29 @@ def settling_time(time, values, tolerance=TOLERANCE, hold=HOLD):
     return settled
 
 
-def settled(name, signal, time, values):
-    moment = settling_time(time, values)
-    if moment is None:
-        raise MeasureError(f"{name}: {signal} does not stay within 1 % of its final value over the last 20 % of the run")
-    return moment
+def settled(name, signal, time, values, reason=None):
+    # a signal that never settles, or settles to a wrong level, reads as the whole run: a fail
+    if reason is None:
+        moment = settling_time(time, values)
+        if moment is not None:
+            return moment
+        reason = f"{name}: {signal} does not stay within 1 % of its final value over the last 20 % of the run"
+    print(f"measure.startup: {reason}, so the run's length is printed", file=sys.stderr)
+    return time[-1]
 
 
-def check_reference(iref):
+def reference_reason(iref):
     low, high = IREF_WINDOW
     if not low <= iref <= high:
-        raise MeasureError(f"t_ref_us: final iref {iref * 1e6:.4g} uA lies outside {low * 1e6:.0f} to {high * 1e6:.0f} uA")
+        return f"t_ref_us: final iref {iref * 1e6:.4g} uA lies outside {low * 1e6:.0f} to {high * 1e6:.0f} uA"
+    return None
 
 
-def check_common_mode(vcm, vdd):
+def common_mode_reason(vcm, vdd):
     target = VCM_FRACTION * vdd
     if abs(vcm - target) > VCM_TOLERANCE * abs(target):
-        raise MeasureError(f"t_cm_us: final vcm {vcm:.4g} V lies more than 2 % from 0.45 vdd = {target:.4g} V")
+        return f"t_cm_us: final vcm {vcm:.4g} V lies more than 2 % from 0.45 vdd = {target:.4g} V"
+    return None
 
 
 def ramp_end(time, vdd):
@@ -83,25 +90,24 @@ def measure(arguments):
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise MeasureError("SIGNOFF_DIR is not set")
-    check_log(Path(folder) / "run.log")
-    final = read_state(Path(folder) / "state.txt")
     data = load("startup.txt", ["time", "vres", "iref", "vcm", "vdd", "vd", "sp", "sn", "settle"])
     time = scale(data["time"], "time", strict=False)
 
-    check_reference(data["iref"][-1])
-    check_common_mode(data["vcm"][-1], data["vdd"][-1])
-    reference = settled("t_ref_us", "vres", time, data["vres"])
-    common_mode = settled("t_cm_us", "vcm", time, data["vcm"])
+    reference = settled("t_ref_us", "vres", time, data["vres"], reference_reason(data["iref"][-1]))
+    common_mode = settled("t_cm_us", "vcm", time, data["vcm"], common_mode_reason(data["vcm"][-1], data["vdd"][-1]))
+    figures = [("t_ref_us", reference * 1e6), ("t_cm_us", common_mode * 1e6)]
 
-    start = ramp_end(time, data["vdd"]) + INPUT_DELAY
-    inputs = input_settling(time, (data["sp"], data["sn"]), (final["sp"], final["sn"]), start)
-    offset = release_step(time, data["settle"], data["vd"])
-    return [
-        ("t_ref_us", reference * 1e6),
-        ("t_cm_us", common_mode * 1e6),
-        ("input_settle_mv", inputs * 1e3),
-        ("release_offset_mv", offset * 1e3),
-    ]
+    # a run with no release still reports its start-up; the rows that need the release then have no figure
+    try:
+        check_log(Path(folder) / "run.log")
+        final = read_state(Path(folder) / "state.txt")
+        start = ramp_end(time, data["vdd"]) + INPUT_DELAY
+        inputs = input_settling(time, (data["sp"], data["sn"]), (final["sp"], final["sn"]), start)
+        offset = release_step(time, data["settle"], data["vd"])
+    except MeasureError as error:
+        print(f"measure.startup: {error}", file=sys.stderr)
+        return figures
+    return figures + [("input_settle_mv", inputs * 1e3), ("release_offset_mv", offset * 1e3)]
 
 
 def main(argv=None):

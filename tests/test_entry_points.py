@@ -203,6 +203,13 @@ def test_startup(tmp_path, post):
     assert result.stderr == ""
 
 
+def start_up_only(result, reason):
+    # the failing signal reads as the run's length, and the release figures are left out
+    values = figures(result)
+    assert reason in result.stderr
+    return values
+
+
 @pytest.mark.parametrize("side", [-1, 1])
 @pytest.mark.parametrize("percent, passes", [(1.5, True), (2.5, False)])
 def test_common_mode_window_at_low_supply(tmp_path, post, side, percent, passes):
@@ -211,7 +218,9 @@ def test_common_mode_window_at_low_supply(tmp_path, post, side, percent, passes)
     if passes:
         assert figures(result)["t_cm_us"] == pytest.approx(3 * np.log(100), abs=0.02)
     else:
-        failed(result, "more than 2 % from 0.45 vdd = 1.35 V")
+        values = start_up_only(result, "more than 2 % from 0.45 vdd = 1.35 V")
+        assert values["t_cm_us"] == pytest.approx(3000, abs=1e-6)
+        assert values["t_ref_us"] == pytest.approx(4 + 1.5 * np.log(100), abs=0.02)
 
 
 @pytest.mark.parametrize(
@@ -226,25 +235,31 @@ def test_reference_window_takes_the_final_value(tmp_path, post, settings, passes
     startup_data(tmp_path, **settings)
     result = post("startup", tmp_path)
     if passes:
-        assert "t_ref_us" in figures(result)
+        assert figures(result)["t_ref_us"] == pytest.approx(4 + 1.5 * np.log(100), abs=0.05)
+        assert result.stderr == ""
     else:
-        failed(result, "lies outside 7 to 13 uA")
+        assert start_up_only(result, "lies outside 7 to 13 uA")["t_ref_us"] == pytest.approx(3000, abs=1e-6)
 
 
 def test_startup_failures(tmp_path, post):
     startup_data(tmp_path, vcm_wobble=0.05)
-    failed(post("startup", tmp_path, external=True), "vcm does not stay within 1 %")
+    values = start_up_only(post("startup", tmp_path, external=True), "vcm does not stay within 1 %")
+    assert values["t_cm_us"] == pytest.approx(3000, abs=1e-6)
+
     startup_data(tmp_path, length=1.5e-3)
-    failed(post("startup", tmp_path), "before the inputs are judged")
+    values = start_up_only(post("startup", tmp_path), "before the inputs are judged")
+    assert list(values) == ["t_ref_us", "t_cm_us"]
+
     startup_data(tmp_path)
     rows = (tmp_path / "startup.txt").read_text().splitlines()
     column = rows[0].split().index("settle")
     held = [rows[0]] + [" ".join("3.3" if index == column else f for index, f in enumerate(line.split())) for line in rows[1:]]
     (tmp_path / "startup.txt").write_text("\n".join(held) + "\n")
-    failed(post("startup", tmp_path), "release is not in the run")
+    assert list(start_up_only(post("startup", tmp_path), "release is not in the run")) == ["t_ref_us", "t_cm_us"]
+
     startup_data(tmp_path)
     (tmp_path / "run.log").write_text("Note: Transient op started\n")
-    failed(post("startup", tmp_path), "transient operating point")
+    assert list(start_up_only(post("startup", tmp_path), "transient operating point")) == ["t_ref_us", "t_cm_us"]
     (tmp_path / "run.log").write_text("Note: Dynamic gmin stepping completed\n")
     (tmp_path / "startup.txt").write_text(" time vres iref vcm\n 0 0 0 0\n 1e-6 0 0 0\n")
     failed(post("startup", tmp_path), "lacks column vdd")

@@ -1,0 +1,555 @@
+import argparse
+import csv
+import math
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+from measure import MeasureError
+from measure.op_page import simple_table
+from measure.state import FALLBACK
+from measure.wrdata import read_printed
+
+EXTRACTED = ("ota_pair", "cfb_array")
+TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+SIDEBAND_FIGURES = ("carrier_mv", "tone_mv", "lower_uv_per_v", "upper_uv_per_v", "floor_uv_per_v", "window_ms")
+
+
+def read_text(path):
+    try:
+        return Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+
+
+def command_of(folder):
+    # the make target writes each signoff call beside its output folder, which signoff empties
+    words = read_text(f"{folder}.command").split()
+    if words[:2] != ["signoff", "sim"] or len(words) < 4:
+        raise MeasureError(f"{folder}.command does not hold a signoff sim call")
+    benches = []
+    for word in words[3:]:
+        if word.startswith("-"):
+            break
+        benches.append(word)
+    return " ".join(words), words[2], benches
+
+
+def config_rows(path):
+    # rows of a configuration and of every file that it includes, by the text that signoff prints
+    rows = {}
+    pending = [Path(path)]
+    while pending:
+        current = pending.pop()
+        try:
+            data = tomllib.loads(read_text(current))
+        except tomllib.TOMLDecodeError as error:
+            raise MeasureError(f"cannot parse {current}: {error}") from None
+        include = data.get("include", [])
+        pending += [Path(item) for item in ([include] if isinstance(include, str) else include)]
+        for row in data.get("spec", []):
+            rows[row.get("about", row["name"])] = row
+    return rows
+
+
+def read_summary(folder):
+    path = Path(folder) / "spec" / "table.md"
+    lines = [line.strip() for line in read_text(path).splitlines() if line.strip()]
+    cells = [[cell.strip() for cell in line.strip("|").split("|")] for line in lines]
+    if not cells or cells[0] != TABLE_HEADER:
+        raise MeasureError(f"{path} does not start with the header '{' | '.join(TABLE_HEADER)}'")
+    summary = []
+    for number, row in enumerate(cells[2:], start=3):
+        if len(row) != len(TABLE_HEADER):
+            raise MeasureError(f"{path} line {number} has {len(row)} cells, the header names {len(TABLE_HEADER)}")
+        summary.append(dict(zip(TABLE_HEADER, row)))
+    if not summary:
+        raise MeasureError(f"{path} holds no row")
+    return summary
+
+
+def read_values(folder):
+    path = Path(folder) / "spec" / "values.csv"
+    values = {}
+    try:
+        with open(path, newline="") as handle:
+            for number, record in enumerate(csv.DictReader(handle), start=2):
+                try:
+                    value = float(record["value"])
+                except (KeyError, TypeError, ValueError):
+                    raise MeasureError(f"{path} line {number} has no number in its value column") from None
+                if not math.isfinite(value):
+                    raise MeasureError(f"{path} line {number}: {record['row']} is {value}")
+                values.setdefault(record["row"], []).append((record["where"], value))
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    return values
+
+
+def judged_rows(folder, config):
+    known = config_rows(config)
+    values = read_values(folder)
+    rows = []
+    for line in read_summary(folder):
+        if line["Row"] not in known:
+            raise MeasureError(f"{folder}: no row of {config} reads '{line['Row']}'")
+        row = known[line["Row"]]
+        rows.append(
+            {
+                "name": row["name"],
+                "figure": row["figure"],
+                "min": row.get("min"),
+                "max": row.get("max"),
+                "unit": row.get("unit", line["Unit"]),
+                "limit": line["Limit"],
+                "status": line["Status"],
+                "values": values.get(row["name"], []),
+            }
+        )
+    return rows
+
+
+def bench_runs(folder, benches):
+    runs = []
+    for bench in benches:
+        found = sorted(path for path in (Path(folder) / "spec" / bench).glob("*") if path.is_dir())
+        if not found:
+            raise MeasureError(f"{folder} holds no run of bench {bench}")
+        runs += found
+    return runs
+
+
+def check_runs(runs):
+    # every run must have solved a true operating point, and must hold the extracted core
+    fallen = [str(run) for run in runs if FALLBACK in read_text(run / "run.log")]
+    for run in runs:
+        cells = set(re.findall(r"^\* (\w+), extracted by", read_text(run / "cells.spice"), re.MULTILINE))
+        missing = [cell for cell in EXTRACTED if cell not in cells]
+        if missing:
+            raise MeasureError(f"{run} simulates {' and '.join(missing)} from the schematic, not the extraction")
+    return fallen
+
+
+def conditions(run):
+    deck = read_text(Path(run) / "run.sp")
+    found = [
+        re.search(pattern, deck, re.MULTILINE)
+        for pattern in (
+            r"cornerMOShv\.lib\s+mos_([a-z]+)",
+            r"cornerRES\.lib\s+res_([a-z]+)",
+            r"cornerCAP\.lib\s+cap_([a-z]+)",
+            r"^\.param\s+vdd\s*=\s*(\S+)",
+            r"^\.temp\s+(\S+)",
+        )
+    ]
+    if not all(found):
+        raise MeasureError(f"{run}/run.sp does not name the process, passives, supply and temperature")
+    process, resistors, capacitors, supply, temperature = (match.group(1) for match in found)
+    return {
+        "process": process,
+        "passives": resistors if resistors == capacitors else f"res {resistors}, cap {capacitors}",
+        "vdd": float(supply),
+        "temp": float(temperature),
+    }
+
+
+def short_status(status):
+    return "met" if status.startswith("met") else status
+
+
+def number(value):
+    return f"{value:.4g}"
+
+
+def limit_words(row):
+    parts = []
+    if row["min"] is not None:
+        parts.append(f"at least {row['min']:g}")
+    if row["max"] is not None:
+        parts.append(f"at most {row['max']:g}")
+    return ", ".join(parts)
+
+
+def reasons(folder, names):
+    # signoff's own words for a row that it did not judge met, from the call's printed output
+    text = read_text(f"{folder}.log")
+    found = {}
+    for name in names:
+        match = re.search(rf"^row {re.escape(name)}, (.*)$", text, re.MULTILINE)
+        if match:
+            found[name] = match.group(1)
+    return found
+
+
+def common_words(commands):
+    words = [command.split() for command in commands]
+    shared = []
+    for group in zip(*words):
+        if len(set(group)) != 1 or group[0].startswith("--"):
+            break
+        shared.append(group[0])
+    return shared
+
+
+def options(command, shared):
+    words = command.split()[len(shared) :]
+    kept = []
+    skip = False
+    for word in words:
+        if skip:
+            skip = False
+            continue
+        if word in ("--out", "-j"):
+            skip = True
+            continue
+        kept.append(word)
+    return " ".join(kept)
+
+
+def crossings_page(runs, target):
+    results = {}
+    failures = {}
+    for name, folder in runs:
+        try:
+            command, config, benches = command_of(folder)
+            bench_folders = bench_runs(folder, benches)
+            fallen = check_runs(bench_folders)
+            rows = judged_rows(folder, config)
+            results[name] = {
+                "command": command,
+                "config": config,
+                "benches": benches,
+                "conditions": conditions(bench_folders[0]),
+                "fallen": fallen,
+                "rows": rows,
+                "reasons": reasons(folder, [row["name"] for row in rows if not row["status"].startswith("met")]),
+            }
+        except MeasureError as error:
+            failures[name] = str(error)
+
+    shared = common_words([result["command"] for result in results.values()])
+    lines = [
+        "Crossings",
+        "=========",
+        "",
+        f"This page is generated by ``{target}``, which runs the shortest benches of every block at the",
+        "crossings of the supply, temperature and process ranges with ``signoff sim``, and then",
+        "``python3 -m measure.records crossings``. Edit neither the tables nor the text by hand. Every",
+        "figure comes from the schematic with the extracted ota_pair and cfb_array (``make layout``).",
+        "",
+        "The four corners of the specification pair slow transistors with slow passives and fast with",
+        "fast. The crossings below take the remaining ends of the ranges: slow and cold, fast and hot at",
+        "the low supply, fast and cold at the high supply, slow and hot at the high supply, and",
+        "transistors against passives of the opposite corner at both temperatures and both supplies.",
+        "The passives' corners are set in ``signoff/records/crossings.toml``, which repeats the cells,",
+        "benches and project rows of ``signoff/laggyrofront.toml`` and is kept out of ``make test``.",
+        "",
+        "Benches",
+        "-------",
+        "",
+        simple_table(
+            ["Bench", "What it stands for"],
+            [
+                ["startup", "start-up of cgm_ref, the output common mode, input settling and the settle release of prbias and pseudo_r"],
+                ["op", "saturation margin of the OTA, bias and CMFB devices (the headroom row)"],
+                ["gain", "charge gain and the feedback pole window of 4 to 40 Hz, so pseudo_r between 4 and 40 Gohm"],
+                ["dmloop", "stability of the differential loop"],
+                ["cmloop", "stability of the common-mode loop"],
+                ["noise", "input-referred noise of the OTA at 31.8 kHz"],
+            ],
+        ),
+        "",
+        "Runs",
+        "----",
+        "",
+    ]
+    if shared:
+        lines += [
+            f"Each run is ``{' '.join(shared)}`` with the options in the table and an output folder of",
+            "its own under ``build/crossings``. A run is met when every row is met and no bench log holds",
+            f"``{FALLBACK}``, which would mean that ngspice lost the operating point.",
+            "",
+        ]
+
+    summary = []
+    for name, result in results.items():
+        state = result["conditions"]
+        missed = [row["name"] for row in result["rows"] if not row["status"].startswith("met")]
+        status = "met" if not missed and not result["fallen"] else "missed"
+        summary.append(
+            [
+                name,
+                state["process"],
+                state["passives"],
+                f"{state['vdd']:g}",
+                f"{state['temp']:g}",
+                f"``{options(result['command'], shared)}``",
+                str(len(result["rows"]) - len(missed)),
+                str(len(missed)),
+                str(len(result["fallen"])),
+                status,
+            ]
+        )
+    for name in failures:
+        summary.append([name, "", "", "", "", "", "", "", "", "no figure"])
+    lines += [
+        simple_table(
+            ["Run", "Process", "Passives", "VDD (V)", "Temp (C)", "Options", "Rows met", "Rows not met", "Transient op", "Status"],
+            summary,
+        ),
+        "",
+    ]
+    if failures:
+        lines += ["These runs gave no figure, and the make target fails:", ""]
+        lines += [f"- {name}: {reason}" for name, reason in failures.items()]
+        lines += [""]
+
+    for name, result in results.items():
+        state = result["conditions"]
+        title = f"{name}: {state['process']} with {state['passives']} passives, {state['vdd']:g} V, {state['temp']:g} C"
+        lines += [title, "-" * len(title), ""]
+        table = []
+        for row in result["rows"]:
+            value = number(row["values"][0][1]) if row["values"] else ""
+            table.append([row["name"], row["figure"], row["limit"], value, row["unit"], short_status(row["status"])])
+        lines += [simple_table(["Row", "Figure", "Limit", "Value", "Unit", "Status"], table), ""]
+        for row_name, reason in result["reasons"].items():
+            lines += [f"signoff on {row_name}: {reason}", ""]
+        for run in result["fallen"]:
+            lines += [f"The operating point fell back to a transient one in ``{run}``.", ""]
+    failed = bool(failures) or any(line[-1] != "met" for line in summary)
+    return "\n".join(lines), failures, failed
+
+
+def worst_and_best(row, values):
+    if row["min"] is not None and row["max"] is not None:
+        margins = [min(value / row["min"], row["max"] / value) if value > 0 else -math.inf for value in values]
+        order = sorted(range(len(values)), key=lambda index: margins[index])
+        return values[order[0]], values[order[-1]]
+    if row["max"] is not None:
+        return max(values), min(values)
+    return min(values), max(values)
+
+
+def spread(values):
+    if len(values) < 2:
+        return None
+    mean = sum(values) / len(values)
+    return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+
+
+def mismatch_page(runs, target):
+    results = {}
+    failures = {}
+    for name, folder in runs:
+        try:
+            command, config, benches = command_of(folder)
+            bench_folders = bench_runs(folder, benches)
+            fallen = check_runs(bench_folders)
+            rows = judged_rows(folder, config)
+            results[name] = {
+                "command": command,
+                "conditions": conditions(bench_folders[0]),
+                "runs": len(bench_folders),
+                "fallen": fallen,
+                "rows": rows,
+                "reasons": reasons(folder, [row["name"] for row in rows if not row["status"].startswith("met")]),
+            }
+        except MeasureError as error:
+            failures[name] = str(error)
+
+    lines = [
+        "Mismatch records",
+        "================",
+        "",
+        f"This page is generated by ``{target}``, which runs fixed-seed mismatch samples of the cmrr,",
+        "psrr and gain benches with ``signoff sim`` at the corners below, and then",
+        "``python3 -m measure.records mismatch``. Edit neither the tables nor the text by hand. Every",
+        "figure comes from the schematic with the extracted ota_pair and cfb_array (``make layout``).",
+        "",
+        "The sign-off run takes the cmrr and psrr samples at tt. These records repeat them at ss_hot and",
+        "ff_hot, and take the gain bench's samples at ss_cold and ff_hot, the two ends of the feedback",
+        "pole window. The gain and window rows with samples are set in ``signoff/records/mismatch.toml``,",
+        "because the sign-off configuration holds them at the nominal device only. The worst sample is",
+        "the one nearest the limit, and for the window the one nearest either bound by ratio. The spread",
+        "is the standard deviation over the samples.",
+        "",
+        "Figures",
+        "-------",
+        "",
+    ]
+    table = []
+    for name, result in results.items():
+        for row in result["rows"]:
+            values = [value for _, value in row["values"]]
+            if not values:
+                table.append([row["name"], name, row["limit"], "", "", "", "0", short_status(row["status"])])
+                continue
+            worst, best = worst_and_best(row, values)
+            deviation = spread(values)
+            table.append(
+                [
+                    row["name"],
+                    name,
+                    f"{row['limit']} {row['unit']}",
+                    number(worst),
+                    number(best),
+                    number(deviation) if deviation is not None else "",
+                    str(len(values)),
+                    short_status(row["status"]),
+                ]
+            )
+    for name in failures:
+        table.append(["", name, "", "", "", "", "", "no figure"])
+    lines += [simple_table(["Row", "Run", "Limit", "Worst", "Best", "Spread", "Samples", "Status"], table), ""]
+    if failures:
+        lines += ["These runs gave no figure, and the make target fails:", ""]
+        lines += [f"- {name}: {reason}" for name, reason in failures.items()]
+        lines += [""]
+    for name, result in results.items():
+        for row_name, reason in result["reasons"].items():
+            lines += [f"signoff on {row_name} in {name}: {reason}", ""]
+        for run in result["fallen"]:
+            lines += [f"The operating point fell back to a transient one in ``{run}``.", ""]
+
+    lines += ["Runs", "----", "", "Each run is one call, with its own output folder under ``build/mismatch``.", ""]
+    rows = []
+    for name, result in results.items():
+        state = result["conditions"]
+        rows.append([name, f"``{result['command']}``", str(result["runs"]), str(len(result["fallen"]))])
+    lines += [simple_table(["Run", "Command", "Bench runs", "Transient op"], rows), ""]
+    failed = bool(failures) or any(
+        result["fallen"] or any(not row["status"].startswith("met") for row in result["rows"]) for result in results.values()
+    )
+    return "\n".join(lines), failures, failed
+
+
+def sideband_page(runs, target):
+    results = {}
+    failures = {}
+    for name, folder in runs:
+        try:
+            command, _, benches = command_of(folder)
+            bench_folders = bench_runs(folder, benches)
+            fallen = check_runs(bench_folders)
+            figures = []
+            for run in bench_folders:
+                values = read_printed(run / "post.log", SIDEBAND_FIGURES)
+                figures.append((conditions(run), run.name, values))
+            results[name] = {"command": command, "fallen": fallen, "figures": figures}
+        except MeasureError as error:
+            failures[name] = str(error)
+
+    lines = [
+        "Supply tone sidebands",
+        "=====================",
+        "",
+        f"This page is generated by ``{target}``, which runs ``benches/records/sideband.spice`` with",
+        "``signoff sim`` and then ``python3 -m measure.records sideband``. Edit neither the tables nor the",
+        "text by hand. Every figure comes from the schematic with the extracted ota_pair and cfb_array",
+        "(``make layout``).",
+        "",
+        "A supply tone that reaches VTUNE moves the conductance of the two pseudo-resistors. Under signal",
+        "the two sides carry the carrier in antiphase, so the tone is mixed into differential sidebands",
+        "beside the carrier, which neither ``.noise`` nor the AC psrr bench can see (design review, DR11).",
+        "The bench runs the whole circuit in transient as the tran bench does, with the full sensor signal",
+        "(20 fC of Coriolis and 100 fC of quadrature charge, 2 V of drive) and 10 mV at 100 Hz on the",
+        "supply. After the first 10 ms, the post fits the differential output over whole pairs of 100 Hz",
+        "periods at the carrier, at the carrier less and plus 100 Hz, and at the carrier less and plus",
+        "50 Hz, together with a slow trend, the carrier's harmonics and the tone itself. A plain Fourier",
+        "sum over the same window would leak the carrier's negative-frequency image and the dc drift into",
+        "the sideband bins. The sidebands are given per volt of the tone measured at VDD. The bins at",
+        "50 Hz hold no product of the tone, so they show the floor of the measurement.",
+        "",
+        "Figures",
+        "-------",
+        "",
+    ]
+    table = []
+    for name, result in results.items():
+        for state, corner, values in result["figures"]:
+            table.append(
+                [
+                    corner,
+                    state["process"],
+                    f"{state['vdd']:g}",
+                    f"{state['temp']:g}",
+                    f"{values['carrier_mv']:.4g}",
+                    f"{values['tone_mv']:.4g}",
+                    f"{values['lower_uv_per_v']:.3g}",
+                    f"{values['upper_uv_per_v']:.3g}",
+                    f"{values['floor_uv_per_v']:.3g}",
+                    f"{values['window_ms']:g}",
+                ]
+            )
+    for name in failures:
+        table.append([name, "", "", "", "", "", "", "", "", "no figure"])
+    lines += [
+        simple_table(
+            [
+                "Corner",
+                "Process",
+                "VDD (V)",
+                "Temp (C)",
+                "Carrier (mV)",
+                "Tone (mV)",
+                "Lower (uV/V)",
+                "Upper (uV/V)",
+                "Floor (uV/V)",
+                "Window (ms)",
+            ],
+            table,
+        ),
+        "",
+        "The psrr row of the specification allows 5 mV of differential output per volt of supply ripple",
+        "at the carrier, which is 5000 uV/V in the units of this table.",
+        "",
+    ]
+    if failures:
+        lines += ["These runs gave no figure, and the make target fails:", ""]
+        lines += [f"- {name}: {reason}" for name, reason in failures.items()]
+        lines += [""]
+    for result in results.values():
+        for run in result["fallen"]:
+            lines += [f"The operating point fell back to a transient one in ``{run}``.", ""]
+    lines += ["Runs", "----", ""]
+    for result in results.values():
+        lines += [f"``{result['command']}``", ""]
+    failed = bool(failures) or any(result["fallen"] for result in results.values())
+    return "\n".join(lines), failures, failed
+
+
+PAGES = {"crossings": crossings_page, "mismatch": mismatch_page, "sideband": sideband_page}
+
+
+def main(argv=None):
+    arguments = argparse.ArgumentParser(prog="python3 -m measure.records", description="Record pages from signoff sim runs")
+    arguments.add_argument("page", choices=sorted(PAGES), help="which page")
+    arguments.add_argument("output", help="the page to write")
+    arguments.add_argument("target", help="the make target that runs the calls")
+    arguments.add_argument("runs", nargs="+", metavar="NAME=FOLDER", help="an output folder of one signoff sim call and its name")
+    options_given = arguments.parse_args(argv)
+
+    runs = []
+    for item in options_given.runs:
+        name, _, folder = item.partition("=")
+        if not name or not folder:
+            print(f"measure.records: '{item}' is not NAME=FOLDER", file=sys.stderr)
+            sys.exit(1)
+        runs.append((name, folder))
+    try:
+        text, failures, failed = PAGES[options_given.page](runs, options_given.target)
+    except MeasureError as error:
+        print(f"measure.records: {error}", file=sys.stderr)
+        sys.exit(1)
+    Path(options_given.output).write_text(text)
+    for name, reason in failures.items():
+        print(f"measure.records: {name}: {reason}", file=sys.stderr)
+    if failed:
+        print(f"measure.records: {options_given.output} records a run that is not met", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
