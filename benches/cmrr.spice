@@ -23,12 +23,26 @@ print sp sn outp outn vres settle > state.txt
 ac lin 1 31830.99 31830.99
 let vd_dm = v(outp)-v(outn)
 
+* the first ac analysis solved its own operating point; solved again from there, it must be the
+* intended state, which measure.state checks
+op
+let vres = v(vdd)-v(xdut.xamp.xref.ra)
+let settle = v(xdut.xamp.settle)
+print sp sn outp outn vres settle > state_ac1.txt
+
 * 0.4 V on the 100 fF feedthrough adds q_cm = 40 fC, taken out by superposition
 alter @vdrive[acmag] = 0.4
 ac lin 1 31830.99 31830.99
 let vd_cm = v(outp)-v(outn)-ac1.vd_dm
 
-let cmrr_db = 20*log10(mag(ac1.vd_dm)/mag(vd_cm))
+let cmrr_db = 20*log10(mag(ac1.vd_dm)/mag(ac2.vd_cm))
 print cmrr_db
+
+* the second ac analysis solved its own operating point; solved again from there, it must be the
+* intended state, which measure.state checks
+op
+let vres = v(vdd)-v(xdut.xamp.xref.ra)
+let settle = v(xdut.xamp.settle)
+print sp sn outp outn vres settle > state_ac2.txt
 .endc
 .end

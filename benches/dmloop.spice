@@ -39,6 +39,13 @@ let vx1 = (v(outp)-v(outn))/2
 let vo1 = (v(op)-v(on))/2
 let it1 = (i(vtp)-i(vtn))/2
 
+* the first ac analysis solved its own operating point; solved again from there, it must be the
+* intended state, which measure.state checks
+op
+let vres = v(vdd)-v(xdut.xamp.xref.ra)
+let settle = v(xdut.xamp.settle)
+print sp sn outp outn vres settle > state_ac1.txt
+
 * current injection, antiphase
 alter @vtp[acmag] = 0
 alter @vtn[acmag] = 0
@@ -53,5 +60,12 @@ let vx1 = ac1.vx1
 let vo1 = ac1.vo1
 let it1 = ac1.it1
 wrdata loop.txt vx1 vo1 it1 vx2 vo2 it2
+
+* the second ac analysis solved its own operating point; solved again from there, it must be the
+* intended state, which measure.state checks
+op
+let vres = v(vdd)-v(xdut.xamp.xref.ra)
+let settle = v(xdut.xamp.settle)
+print sp sn outp outn vres settle > state_ac2.txt
 .endc
 .end

@@ -31,12 +31,18 @@ let vres = v(vdd)-v(xdut.xamp.xref.ra)
 let settle = v(xdut.xamp.settle)
 print sp sn outp outn vres settle > state.txt
 * the corner search needs the high-pass roll-off from 1 uHz up
-* gmin is 1e-15 (configuration); the default 1e-12 moved the ff_hot pole by 1 %
 ac dec 20 1u 10meg
 let omega = 2*pi*frequency
 let vd = v(outp)-v(outn)
 let qdm = (i(vshortp)-i(vshortn))/j(omega)
 let cfb = -i(vcap)/(2*j(omega))
 wrdata gain.txt vd qdm cfb
+
+* the ac analysis solved its own operating point; solved again from there, it must be the
+* intended state, which measure.state checks
+op
+let vres = v(vdd)-v(xdut.xamp.xref.ra)
+let settle = v(xdut.xamp.settle)
+print sp sn outp outn vres settle > state_ac.txt
 .endc
 .end

@@ -27,5 +27,12 @@ print sp sn outp outn vres settle > state.txt
 noise v(outp,outn) vprobe lin 1 31830.99 31830.99
 let en_nv = 1e9*inoise_spectrum
 print en_nv
+
+* the noise analysis solved its own operating point; solved again from there, it must be the
+* intended state, which measure.state checks
+op
+let vres = v(vdd)-v(xdut.xamp.xref.ra)
+let settle = v(xdut.xamp.settle)
+print sp sn outp outn vres settle > state_ac.txt
 .endc
 .end

@@ -22,5 +22,12 @@ print sp sn outp outn vres settle > state.txt
 ac lin 1 31830.99 31830.99
 let dvout_mv_per_v = 1000*mag(v(outp)-v(outn))
 print dvout_mv_per_v
+
+* the ac analysis solved its own operating point; solved again from there, it must be the
+* intended state, which measure.state checks
+op
+let vres = v(vdd)-v(xdut.xamp.xref.ra)
+let settle = v(xdut.xamp.settle)
+print sp sn outp outn vres settle > state_ac.txt
 .endc
 .end

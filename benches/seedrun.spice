@@ -1,30 +1,3 @@
 .control
-* power-up, then the settle state just before the release as the next operating point's seed
-option method=gear reltol=1e-4
-tran 1u 3m 0 1u uic
-* a bench may list release in may_fail: with no release in the run, the seed comes from its end
-let release = 3m
-meas tran release when v(xdut.xamp.settle)=1 fall=1
-let last = mean(time lt (release-20u))*length(time)-1
-let index = 0
-foreach node $seednodes
-  let value = v($node)[last]
-  alterparam seed$&index = $&value
-  let index = index + 1
-end
-
-* gates one replica shift below their terminals, followers one diode drop above the gates
-let shift = v(xdut.xamp.xprb.sr)[last]-v(xdut.xamp.xprb.gref)[last]
-let diode = v(xdut.xamp.xprb.fr)[last]-v(xdut.xamp.xprb.gs)[last]
-let index = 0
-foreach terminal outp sp outn sn
-  let value = v($terminal)[last]-shift
-  alterparam gate$&index = $&value
-  let value = value+diode
-  let index = index + 1
-  alterparam gate$&index = $&value
-  let index = index + 1
-end
-alterparam flat = 1
-reset
+.include benches/seedsteps.spice
 .endc

@@ -31,7 +31,7 @@ let settle = v(xdut.xamp.settle)
 print sp sn outp outn vres settle > state.txt
 
 * the power-up run from the seeding transient
-setplot tran1
+setplot $seedplot
 let vres = v(vdd)-v(xdut.xamp.xref.ra)
 let iref = i(viref)
 let vcm = (v(outp)+v(outn))/2

@@ -2,10 +2,12 @@ Design review
 =============
 
 The plan was reviewed before design work by reading and hand calculation, each finding with a
-failing case whose numbers were recomputed. The table keeps every finding with the test or run
-that covers it in this project. Figures come from the schematic in the sign-off run of
-``signoff/laggyrofront.toml`` made by ``make test`` (no layout is drawn yet), except where another
-run is named.
+failing case whose numbers were recomputed, and the revised DC feedback was reviewed again in the
+same way. A review of the first whole circuit, run as a user would run the IP, added the findings
+R1 to R5, and the records of the crossings and of the mismatch runs added R6. The table keeps every
+finding with the test or run that covers it in this project. Figures come from the sign-off run of
+``signoff/laggyrofront.toml`` made by ``make test``, with the input pair and the feedback array
+simulated from their extracted layouts, except where another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -29,50 +31,146 @@ run is named.
        corners, because cap_cmim moves by 10 % with the passives' corner.
      - breaks function
      - Every deck that divides by C_FB measures it on a spare cfb_array in the same deck.
-     - The gain and tran decks each carry a spare cfb_array (the drift deck takes a ratio of gains and divides by nothing). The function row passes at every
-       corner, worst 0.63 % at ff_hot.
+     - The gain and tran decks each carry a spare cfb_array. The function row at every corner.
    * - DR3
      - A gain error taken as the phasor error reads 200 % on an ideal inverting stage and counts the
        feedback pole's phase.
      - breaks gain
      - The error compares magnitudes. Target 1.5 % with a loop gain of at least 200.
      - Unit tests of the gain measure (an ideal inverting stage reads 0, a gain of two reads 100, a
-       non-inverting gain of one half reads 50). The gain row passes at every corner, worst 0.63 % at ff_hot.
+       non-inverting gain of one half reads 50). The gain row at every corner.
    * - DR4
      - The noise budget had no pseudo-resistor term, and two pseudo-resistors of 1 Gohm at 80 C put
        7 nV/rtHz at the probe.
      - breaks noise at ff_hot
-     - R_FB of at least 4 Gohm at ff_hot is a noise requirement, and ff_hot is a noise corner.
-     - The noise row at ff_hot reads 10.2 nV/rtHz and the fb_pole row 11.9 Hz. An operating-point
-       run of the cell alone at ff_hot (1 mV steps about 1.62 V, outside the sign-off run) gives
-       17.2 Gohm. No row checks R_FB itself, and the bench's 100 Gohm helper sits in parallel.
+     - R_FB of at least 4 Gohm at every corner, and ff_hot is a noise corner.
+     - The fb_window row (feedback pole between 4 and 40 Hz, so R_FB between 4 and 40 Gohm) at every
+       corner, and the noise row.
    * - DR5
      - NMOS flicker dominates at 31.8 kHz, and sinks of 60 um² put the total at 15.5 nV/rtHz at tt.
      - thin margin on noise
      - Sinks of at least 250 um² each and a pair gm of at least 1.67 mS at tt.
-     - Each sink side is 252 um² (44.8u/5.25u on VBN and 3.2u/5.25u on VCMC). An operating-point
-       run of the noise deck at tt (outside the sign-off run) reads 0.419 mS for each of the four
-       pair units, 1.68 mS a side. The noise row passes at every corner, from 8.3 nV/rtHz (ss_cold) to
-       10.8 nV/rtHz (ss_hot).
+     - Each sink side is 252 um². The noise row at every corner.
    * - DR6
      - R_FB spans five to six decades over the corners, so a sweep from 1 Hz finds no −3 dB corner at
        tt or ss_cold, and the failed measure voids the gain run.
      - breaks fb_pole and gain
-     - The whole-circuit sweep starts at 1 uHz.
-     - The gain deck sweeps from 1 uHz. The fb_pole row finds its corner at every corner, lowest
-       1.4 Hz.
+     - The whole-circuit sweep starts at 1 uHz. R_FB is now bounded as well (DR9 to DR12).
+     - The gain deck sweeps from 1 uHz. The fb_pole and fb_window rows at every corner.
    * - DR7
      - A reference that never starts, or a common mode stuck at a rail, settles to a dead level and
        reads about 10 us.
      - false pass of startup
      - A settle time counts only when the final value lies in its window (IREF 7 to 13 uA, output
        common mode within 2 % of 0.45 VDD). Otherwise the run's length is printed, a fail.
-     - Unit tests of the settling measure (a wrong final level fails, a signal that never settles
-       fails). The planted fault that removes the start-up leg is not built yet and is listed as open.
+     - Unit tests of the start-up measure (the windows 1.5 % and 2.5 % off on both sides at 3.0 V, the
+       final value against an overshoot, a signal that never settles). The planted fault
+       fault_startup, which removes the reference's start-up leg, is caught by the startup_ref row at
+       every corner.
    * - DR8
      - The claim that C_FB matching alone gives only 58 dB (worst of 30) ignores the attenuation of
        4.4 ahead of C_FB. Rechecked, matching and a 2 fF input asymmetry give 63 to 65 dB.
      - none, the target stands
      - Target 60 dB. Input nets drawn alike within 2 fF.
-     - The cmrr row, 30 mismatch samples at tt, reads 70.2 dB worst on the schematic. The run on
-       the extracted core waits for the layout, which is listed as open.
+     - The cmrr row, 30 mismatch samples at tt on the extracted pair and array. The side_balance row of
+       ``signoff/cfb_array.toml`` and the input_balance row of ``signoff/ota_pair.toml`` hold each
+       drawn cell's two sides within 1 fF.
+   * - DR9
+     - A gate held at a fixed VTUNE sees the signal on its source and rectifies it to 37 to 40 mV of
+       input DC shift, with 11 to 65 times the conductance under signal.
+     - breaks noise and gain under signal
+     - Each device's gate follows its own terminal through a follower and a diode whose wells sit on
+       their own sources, so the element is odd in V(A) − V(B) and saturates at I_F.
+     - The dc_shift row of the tran bench: the offset at which the pseudo-resistor's mean current under
+       the full signal vanishes, from its current against its voltage over the last four periods. The
+       noise row.
+   * - DR10
+     - The element carries at most I_F, so lifting the inputs 0.5 V after power-up takes 0.24 to 3.6 s.
+     - inputs off their DC for seconds
+     - A settle timer (417 pA into 0.6 pF and an NMOS comparator) holds every gate at VSS for 0.45 to
+       1.4 ms after the reference starts, then releases them.
+     - The input_settle row (either input within 10 mV of its final dc from 2 ms after the ramp to the
+       end of the run) and the release_offset row (the differential output's step at the release, at
+       most 1 mV), both printed by the startup bench at every corner.
+   * - DR11
+     - Noise or ripple on VTUNE modulates the two sides' conductances in antiphase under signal, which
+       .noise and the AC psrr bench cannot see.
+     - breaks noise under signal, thin psrr
+     - The replica is 100 units of the cell's device at 100 times its current, a diode at 417 pA, so its
+       gate's noise is near 1.1 uV/rtHz and is filtered by its own 48 us time constant. VTUNE in this
+       design is the gate of the shifters' NMOS sinks, so its reference is VSS; the common-mode copy
+       is the replica's source, and every shift is measured from a device's own source.
+     - The supply-tone sideband run recorded in the Supply-tone sidebands page (``make
+       records-sideband``): a 10 mV tone at 100 Hz on the supply under the full signal, with the
+       sidebands beside the carrier fitted at tt, ss_hot and ff_hot.
+   * - DR12
+     - R_FB is U_T/I_F per device, so 4 to 40 Gohm needs 0.5 to 7.6 pA, a division of about 10^6 from
+       10 uA, and mismatch against a small replica spans more than the window.
+     - R_FB outside its window
+     - A chain of repeated units divides IREF by 24 000 for the replica, which runs the cell's device
+       100 times over at 100 times the current. The cell's devices are 1u/2u and the shifters' sinks
+       1u/25u for matching.
+     - The fb_window row at every corner, and the gain bench's 30 mismatch samples at ss_cold and ff_hot
+       recorded in the Mismatch records page.
+   * - DR13
+     - A 50 mV saturation margin at the operating point does not cover the signal. The tail cascode
+       loses 75 mV and the output cascodes 0.12 V at each peak.
+     - thin cmrr at ss_hot
+     - Every PMOS source runs at a low overdrive, and the margin is judged after each node's swing.
+     - The headroom row (op bench, every OTA, bias and CMFB device after its node's swing allowance) at
+       every corner, ``make op`` with its table in the Operating point page, ``make crossings``, and
+       the cmrr and psrr samples at ss_hot and ff_hot in the Mismatch records page.
+   * - R1
+     - The first pseudo-resistor measured 17 Gohm at ff_hot, 2.5 Tohm at tt and over 1 Pohm at
+       ss_cold, so without the benches' helpers the inputs sat 0.40 to 0.58 V below the outputs, and
+       at ss, 3.6 V and 80 C and in 18 of 30 ss_hot mismatch samples ngspice found no operating point.
+     - the IP's own state was wrong
+     - The tuned pseudo-resistor of DR9 to DR12 with its settle mode. Every bench seeds its operating
+       point from its own power-up transient, and a post fails the run when the operating point is a
+       transient one, an input sits more than 50 mV from the output common mode, the reference is dead
+       or the settle mode is still on.
+     - The fb_window row at every corner. The state check in every bench (measure.state and its unit
+       tests). The Crossings and Mismatch records pages, which check every run.log for a transient
+       operating point.
+   * - R2
+     - The 100 Gohm helpers were ideal elements between the IP's blocks, the fb_pole figure at tt and the
+       cold and slow corners was theirs, and the start-up junctions conducted past 0.5 V across C_FB.
+     - figures not the circuit's
+     - No helper in any bench, and the junctions are gone. The ``[spice]`` options hold ``abstol``
+       alone, with its measured effect beside it.
+     - The fb_pole and fb_window rows at every corner.
+   * - R3
+     - At 3.0 V and 80 C the OTA's and the CMFB's tail cascodes were in triode, and the NMOS sinks kept
+       only 51 mV when cold.
+     - thin headroom, lost cmrr
+     - PMOS sources at 1.25 uA per square, a new VCP diode and a 1u/5u VCN diode (see the design
+       failures page, "Cascodes in triode at 3.0 V").
+     - The headroom row, ``make op`` and ``make crossings``.
+   * - R4
+     - The noise, dmloop, cmloop and startup decks rebuilt the top by hand and dropped its bias-line
+       and VCMC wire loads.
+     - probe benches not the IP
+     - The top's wiring is one cell, chargeamp, whose OTA inputs, OTA outputs and IREF are ports of their
+       own. laggyrofront joins them, and the probe benches break them with 0 V sources.
+     - Every bench includes spice/chargeamp.spice.
+   * - R5
+     - The start-up measure copied the 20 us limit, its windows and final-value choice were untested,
+       several measure guards were untested, and simulator output was committed as test input.
+     - checks weaker than they read
+     - The start-up measure knows no limit. A signal that does not settle, or settles outside its
+       window, prints the run's length. The ngspice test inputs are made when the tests run.
+     - tests/test_entry_points.py (windows at 1.5 and 2.5 % on both sides, final value against an
+       overshoot, zero charge, zero gain, an infinite return ratio, no component at f0, fewer than one
+       period) and tests/conftest.py.
+   * - R6
+     - The ac and noise analyses solve the operating point again. In one ff_hot mismatch sample that
+       solution was a second state, with both inputs near ground and the input pair in triode, while
+       the state printed before the analysis was the intended one; the sample read 38.3 dB of cmrr and
+       43.7 % of gain error.
+     - figures not the circuit's
+     - Every ac and noise bench solves the operating point again after each small-signal analysis,
+       from that analysis's own solution, and the state check judges it too. Whether an overload can
+       carry the running circuit into that state has not been run (design failures page, "Second
+       operating point with the inputs near ground").
+     - tests/test_state.py (the second state fails the check), the state files of every ac and noise
+       bench, and the Mismatch records page.

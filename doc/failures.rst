@@ -1,9 +1,9 @@
 Design failures
 ===============
 
-Each entry is a failure met while building the first whole circuit, with its cause and the fix. All
-figures come from the schematic (no layout is extracted yet) and from ``signoff sim`` or ``signoff run``
-on ``signoff/laggyrofront.toml``.
+Each entry is a failure met while building the circuit, with its cause and the fix. Figures come from
+``signoff sim`` or ``signoff run`` on ``signoff/laggyrofront.toml``. Entries up to the cascodes in
+triode come from the schematic; later ones name the view they use.
 
 Operating point lost to the transient fallback
 ----------------------------------------------
@@ -36,8 +36,11 @@ with and without the shunts (``signoff sim`` at tt, ss_cold and ff_hot) moves th
 from 1.65 to 1.62 Hz at tt and from 12.0 to 11.9 Hz at ff_hot, leaves it at 1.446 Hz at ss_cold,
 and moves the gain error by less than 0.002 points. The 100 Gohm resistor lowers R_FB where the
 cell is above it (tt and the cold and slow corners), which raises the feedback pole there to about 1.5 Hz and
-changes nothing at 31.8 kHz. Both stay in the benches until the pseudo-resistor is biased so that
-its resistance is bounded at every corner.
+changes nothing at 31.8 kHz.
+
+This fix has since been withdrawn: the helpers and the shunts hid a DC feedback that the circuit did
+not define. The pseudo-resistor is now biased to a bounded resistance, and the operating point is found
+as described under "Operating point of the bounded pseudo-resistor" below.
 
 Input stall after power-up
 --------------------------
@@ -45,8 +48,13 @@ Input stall after power-up
 A transient from a supply ramp leaves each input 0.4 to 0.7 V below its output for milliseconds, and
 it closes only slowly after that, because the pseudo-resistor is a teraohm device between its
 start-up junctions' knee and zero. The output common mode and the reference settle in about 10 us
-regardless, and the PMOS input pair keeps working at the lower input level. Not fixed: the
-charge gain is wrong while the stall lasts, and a bias-controlled pseudo-resistor is the remedy.
+regardless, and the PMOS input pair keeps working at the lower input level. The charge gain is wrong
+while the stall lasts.
+
+Fix: the bias-controlled pseudo-resistor and its settle mode. The settle timer holds the gates low for
+0.45 to 1.4 ms after the reference starts, so the inputs follow the outputs through a few hundred
+kilohms, and the startup bench reads the inputs within 4.2 mV of their final dc from 2 ms on at every
+corner.
 
 Output common mode 3.2 % off at ss_hot
 --------------------------------------
@@ -102,3 +110,125 @@ output cascodes), and after that every device of the OTA, bias and CMFB keeps at
 four corners and the crossings (see the Operating point document). In the 13 of 30 mismatch samples
 at ss_hot that found an operating point, the least margin is 109 mV. The noise at tt rose from 9.3
 to 9.6 nV/rtHz, because the sources' gm rose with the lower overdrive.
+
+Operating point of the bounded pseudo-resistor
+----------------------------------------------
+
+The tuned pseudo-resistor carries at most about 4 pA, and its conductance falls by orders of magnitude
+once the voltage across it passes about 0.1 V or its gate shift is off by a few tens of millivolts. From
+a cold start, Newton's first steps move the OTA and the bias far from their solution, the inputs are then
+almost unconnected, and ngspice lost the operating point in 11 of 32 bench runs at the four corners and in
+14 of 30 tt mismatch samples of cmrr. Nodesets at the expected voltages, gmin and source stepping options,
+other pivot settings and ``rshunt`` each helped one case and broke another. A 100 Gohm resistor across
+each pseudo-resistor, an ideal element, made every corner run converge, and 1 to 10 Tohm rescued single
+failing samples, which located the trouble.
+
+Fix, in three parts. Each bench first powers the amplifier up in a transient and takes its voltages
+just before the settle release as nodesets, with each gate one replica shift below its terminal
+(benches/seed.spice and seedrun.spice). The shifters were made harder to starve (next entry). And the
+device-current tolerance ``abstol`` is 0.1 nA instead of 1 pA, because at 1 pA 7 of 60 tt mismatch runs
+still failed to converge from the seed. With all three, no run of the corners or of the 60 tt mismatch
+runs fell back to a transient operating point, and the figures agree with ``abstol`` at
+1 pA to five digits where both converge. With the extracted input pair the inputs settle 3 to 5 mV away
+from the outputs in the operating point, and by a different amount with a 0 V probe in series, so the dc
+at the inputs is known to a few millivolts only. The benches that need a dc level at that precision
+take it from the transient.
+
+Shifter follower starved when cold
+----------------------------------
+
+In the first sizing each shifter's follower carried only 11 nA at ss_cold, because the diode needed
+135 nA of the 147 nA that the top source gave at a reference of 7.2 uA. A follower that close to off made
+the operating point fragile, and in mismatch samples it could turn off. Fix: two 200 nA units feed each
+shifter, the VTUNE sink is 1u/25u, and a limiter in series with each sink keeps it below about 300 nA.
+The followers now carry 95 nA at ss_cold and 470 nA at ff_hot (operating-point run of the cell alone).
+
+Replica loop rest state with VTUNE at zero
+------------------------------------------
+
+With no current in a shifter's diode, its gate node is held by leakage only. The first replica loop
+could then rest with VTUNE at zero, the replica's gate floating low, the replica on and its integrating
+node high, which gmin stepping found as a solution. Fix: every shifter has a 10 nA floor sink on
+VFLOOR, so a gate is always defined, and at the floor the shift is below every corner's need, so the
+loop always leaves that state.
+
+Replica loop oscillation with the cells attached
+------------------------------------------------
+
+The first replica loop integrated the difference between the replica's current and 417 pA on a node
+of about 100 fF. Alone it settled in 200 to 400 us, but with the four cell sinks on VTUNE the pole there
+fell near the loop's crossover and the shift oscillated between 0.13 and 0.35 V at tt (power-up
+transient of prbias with two cells). A larger integrating capacitor made the loop stable but slow to
+recover from its power-up overshoot, up to 0.9 ms. Fix: the loop was rebuilt as a diode-connected
+reference device at 417 pA and a 40 nA error amplifier whose output node, loaded by the sink gates, sets
+the dominant pole. The reference gate settles before the release at every corner; the power-up ramp
+couples it up through its gate capacitance, and it then discharges at 417 pA, which takes up to about
+0.8 ms at ss_cold against a release at 1.4 ms.
+
+Settle timer latch defeated at power-up
+---------------------------------------
+
+A PMOS latch from VDD to the timer node, gated by SETTLE, was added to hold the timer node firmly at
+VDD once released. At power-up SETTLE starts low, so the latch charged the timer node with the supply
+and the settle mode never engaged (seeding transient at tt, where the inputs stayed far below the
+outputs). Fix: the
+latch was removed. The timer node sits at VDD in the operating point through its source, and the
+comparator's slow crossing gives a gradual release.
+
+Power-up transient abandoned at the reference
+---------------------------------------------
+
+The records of the crossings and of the mismatch runs (the Crossings and Mismatch records documents)
+found ngspice giving up on the seeding power-up with "timestep too small" at the reference's diode
+node, 2 to 4 us into the supply ramp: in the op bench at ff with wcs passives, 3.6 V and -40 C, and in
+2 of 30 gain samples at ss_cold. With no seed the operating point then fell back to a transient one, and
+the state check failed the run. The same abort met the nominal startup bench at ss_cold during a trial
+of a 60u CMFB pair. The reference's start-up snaps on during the ramp; raising the iteration limit
+``itl4`` to 100 changed nothing, while the trapezoidal rule ran through in all three failing runs tried
+(gain sample 11 at ss_cold, and with the 60u pair cmrr sample 5 and the startup bench at ss_cold), and
+the default ``reltol`` of 1e-3 in two of them. A second power-up with the trapezoidal rule inside the
+deck made those runs complete, but signoff fails a run whose log holds the abort, so that was
+withdrawn. Not fixed: the seeding power-up keeps the gear rule, and a record that meets the abort
+lists the run as failed. With the present circuit the crossings record meets it in the dmloop and
+cmloop benches at ff with wcs passives, 3.0 V and -40 C. In the same records, sample 14 of the ff_hot
+mismatch runs found no operating point from its seed (gmin and source stepping failed) in the cmrr,
+psrr and gain benches, and is listed as failed there too.
+
+Drift bench at -40 C after a change of the CMFB
+-----------------------------------------------
+
+The drift bench seeded its operating point once at 27 C and then solved it at -40 and 80 C from the
+27 C solution. After the CMFB pair was widened, the -40 C point fell back to a transient one at tt.
+Fix: the bench powers the amplifier up at each of its three temperatures and seeds each point from its
+own power-up (the seeding steps are now a file of their own, which every bench runs once and drift
+three times). The row reads 9.5 ppm/C at tt (``signoff sim signoff/laggyrofront.toml drift --corner
+tt``).
+
+Tail cascode of the CMFB at ss with bcs passives
+------------------------------------------------
+
+At ss with bcs passives, 3.0 V and 80 C, a crossing outside the four corners, the CMFB tail cascode
+kept only 36 mV past saturation against the headroom row's 50 mV (``make crossings``). The low
+resistance raises the constant-gm bias, and the 20u error pair then needed a vsg that pushed its
+sources up against the cascode. Fix: the error pair is 40u a side. The op bench at that crossing
+then reads 116 mV (``signoff sim signoff/records/crossings.toml op --corner ss_bcs_hot``), and pm_cm
+falls from 70 to 72 deg to 64 to 67 deg at tt, ss_cold and ff_hot (``signoff sim`` of cmloop). A 60u
+pair gave 137 mV but took pm_cm down to 60 deg at ff_hot.
+
+Second operating point with the inputs near ground
+--------------------------------------------------
+
+In sample 23 of the ff_hot mismatch run, cmrr read 38.3 dB and the gain error 43.7 %, with a feedback
+pole of 0.047 Hz (``make records-mismatch``), although the state printed after the operating point was
+the intended one. The ac analysis solves the operating point again, and there it found a second
+solution: both inputs at 83 mV, the outputs at 1.60 and 1.67 V, the input pair's tail at 0.82 V and its
+devices in triode (the gain deck of that sample, run again with an op after its ac analysis). At that
+state each pseudo-resistor's input-side gate cannot shift below its terminal, the cells carry almost no
+current, and the inputs rest where junction leakage balances. Fix, in the benches: each one now solves
+the operating point again after every ac or noise analysis, from that analysis's own solution, and the
+state check judges it as it judges the first, so a run in the second state fails instead of printing a
+figure. With the 40u CMFB pair the same sample converges to the intended state, with 103 dB of cmrr,
+0.79 % of gain error and a pole of 18.8 Hz (``make records-mismatch``); the check stays. Not
+fixed in the circuit: whether an overload after the release can carry the inputs into that state, and
+how the settle mode would bring them back, has not been run.
+

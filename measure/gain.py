@@ -44,7 +44,7 @@ def corner_frequency(frequency, gain, top=F0):
 
 
 def measure(arguments):
-    require()
+    require(after=("state_ac.txt",))
     data = load("gain.txt", ["frequency", "vd", "qdm", "cfb"])
     frequency = scale(data["frequency"], "frequency")
     vd, qdm, cfb = data["vd"], data["qdm"], data["cfb"]

@@ -46,7 +46,7 @@ def phase_margin(frequency, loop_gain):
 
 
 def measure(arguments):
-    require()
+    require(after=("state_ac1.txt", "state_ac2.txt"))
     data = load("loop.txt", ["frequency", "vx1", "vo1", "vx2", "vo2", "it2"])
     frequency = scale(data["frequency"], "frequency")
     check_probe(data["vx1"], data["vo1"], data["vx2"], data["vo2"])

@@ -34,3 +34,15 @@ def run(program, measure, arguments):
         sys.exit(1)
     for name, value in figures:
         print(f"{name} = {value:.6g}")
+
+
+def named_runs(program, items):
+    """Splits NAME=FOLDER arguments, or exits with the item that is not one."""
+    runs = []
+    for item in items:
+        name, _, folder = item.partition("=")
+        if not name or not folder:
+            print(f"measure.{program}: '{item}' is not NAME=FOLDER", file=sys.stderr)
+            sys.exit(1)
+        runs.append((name, folder))
+    return runs

@@ -8,12 +8,23 @@ from pathlib import Path
 
 from measure import MeasureError
 from measure.op_page import simple_table
+from measure.post import named_runs
+from measure.sideband import SETTLE, TONE
 from measure.state import FALLBACK
 from measure.wrdata import read_printed
 
 EXTRACTED = ("ota_pair", "cfb_array")
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
-SIDEBAND_FIGURES = ("carrier_mv", "tone_mv", "lower_uv_per_v", "upper_uv_per_v", "floor_uv_per_v", "window_ms")
+SIDEBAND_FIGURES = (
+    "carrier_mv",
+    "tone_mv",
+    "lower_uv_per_v",
+    "upper_uv_per_v",
+    "floor_uv_per_v",
+    "change_pct",
+    "baseband_uv_per_v",
+    "window_ms",
+)
 
 
 def read_text(path):
@@ -105,6 +116,7 @@ def judged_rows(folder, config):
                 "limit": line["Limit"],
                 "status": line["Status"],
                 "values": values.get(row["name"], []),
+                "sampled": "samples" in row,
             }
         )
     return rows
@@ -154,21 +166,39 @@ def conditions(run):
     }
 
 
+def shared_conditions(runs):
+    found = [conditions(run) for run in runs]
+    if any(state != found[0] for state in found[1:]):
+        raise MeasureError(f"the bench runs under {Path(runs[0]).parents[2]} differ in process, supply or temperature")
+    return found[0]
+
+
 def short_status(status):
-    return "met" if status.startswith("met") else status
+    for word in ("met", "missed"):
+        if status.startswith(word):
+            return word
+    return status
+
+
+def printed(folder):
+    # each bench's figures as the call prints them ("gain ss_cold: err_pct=0.689, fp_khz=0.0114"),
+    # for rows that signoff leaves unjudged
+    figures = {}
+    for line in read_text(f"{folder}.log").splitlines():
+        match = re.fullmatch(r"(\w+) [^:]*: (.*)", line.strip())
+        if not match or match.group(1) == "row":
+            continue
+        for name, value in re.findall(r"(\w+)=([-+0-9.eE]+)(?:,|$)", match.group(2)):
+            figures[f"{match.group(1)}.{name}"] = float(value)
+    return figures
 
 
 def number(value):
     return f"{value:.4g}"
 
 
-def limit_words(row):
-    parts = []
-    if row["min"] is not None:
-        parts.append(f"at least {row['min']:g}")
-    if row["max"] is not None:
-        parts.append(f"at most {row['max']:g}")
-    return ", ".join(parts)
+def plain(value):
+    return f"{value:.0f}" if abs(value) >= 1000 else f"{value:.4g}"
 
 
 def reasons(folder, names):
@@ -182,6 +212,18 @@ def reasons(folder, names):
     return found
 
 
+def headroom(folder):
+    # the op post writes its device table beside the run, ending with the worst judged device; a
+    # failed op run leaves none, and its row then shows as not measured
+    reports = sorted((Path(folder) / "spec" / "op").glob("*/op_table.txt"))
+    if not reports:
+        return None
+    match = re.search(r"^worst judged margin (\S+) mV at (\S+)$", read_text(reports[0]), re.MULTILINE)
+    if not match:
+        raise MeasureError(f"{reports[0]} does not name the worst judged device")
+    return f"worst judged margin as {match.group(1)} mV at ``{match.group(2)}``"
+
+
 def common_words(commands):
     words = [command.split() for command in commands]
     shared = []
@@ -192,7 +234,7 @@ def common_words(commands):
     return shared
 
 
-def options(command, shared):
+def run_options(command, shared):
     words = command.split()[len(shared) :]
     kept = []
     skip = False
@@ -207,24 +249,30 @@ def options(command, shared):
     return " ".join(kept)
 
 
+def run_record(folder):
+    """What every record page takes from one signoff sim call's output folder."""
+    command, config, benches = command_of(folder)
+    bench_folders = bench_runs(folder, benches)
+    rows = judged_rows(folder, config)
+    return benches, {
+        "command": command,
+        "conditions": shared_conditions(bench_folders),
+        "runs": len(bench_folders),
+        "fallen": check_runs(bench_folders),
+        "rows": rows,
+        "reasons": reasons(folder, [row["name"] for row in rows if not row["status"].startswith("met")]),
+    }
+
+
 def crossings_page(runs, target):
     results = {}
     failures = {}
     for name, folder in runs:
         try:
-            command, config, benches = command_of(folder)
-            bench_folders = bench_runs(folder, benches)
-            fallen = check_runs(bench_folders)
-            rows = judged_rows(folder, config)
-            results[name] = {
-                "command": command,
-                "config": config,
-                "benches": benches,
-                "conditions": conditions(bench_folders[0]),
-                "fallen": fallen,
-                "rows": rows,
-                "reasons": reasons(folder, [row["name"] for row in rows if not row["status"].startswith("met")]),
-            }
+            benches, record = run_record(folder)
+            record["headroom"] = headroom(folder) if "op" in benches else None
+            record["printed"] = printed(folder)
+            results[name] = record
         except MeasureError as error:
             failures[name] = str(error)
 
@@ -239,11 +287,14 @@ def crossings_page(runs, target):
         "figure comes from the schematic with the extracted ota_pair and cfb_array (``make layout``).",
         "",
         "The four corners of the specification pair slow transistors with slow passives and fast with",
-        "fast. The crossings below take the remaining ends of the ranges: slow and cold, fast and hot at",
-        "the low supply, fast and cold at the high supply, slow and hot at the high supply, and",
-        "transistors against passives of the opposite corner at both temperatures and both supplies.",
-        "The passives' corners are set in ``signoff/records/crossings.toml``, which repeats the cells,",
-        "benches and project rows of ``signoff/laggyrofront.toml`` and is kept out of ``make test``.",
+        "fast, each at one supply. The crossings below are slow and cold (the ss_cold corner itself),",
+        "fast and hot at the low supply, fast and cold at the high supply, slow and hot at the high",
+        "supply, and transistors against passives of the opposite corner at both temperatures and both",
+        "supplies.",
+        "The passives are the kit's wcs (high resistance and capacitance) or bcs (low) sections. Their",
+        "corners are set in ``signoff/records/crossings.toml``, which repeats the cells, benches and",
+        "project rows of ``signoff/laggyrofront.toml`` and is kept out of ``make test``. A figure that",
+        "signoff does not judge (not measured) is given as the bench printed it.",
         "",
         "Benches",
         "-------",
@@ -264,13 +315,16 @@ def crossings_page(runs, target):
         "----",
         "",
     ]
-    if shared:
-        lines += [
-            f"Each run is ``{' '.join(shared)}`` with the options in the table and an output folder of",
-            "its own under ``build/crossings``. A run is met when every row is met and no bench log holds",
-            f"``{FALLBACK}``, which would mean that ngspice lost the operating point.",
-            "",
-        ]
+    lines += [
+        "Each run is the call below with the options in the table and an output folder of its own under",
+        "``build/crossings``. A run is met when every row is met and no bench log holds",
+        f"``{FALLBACK}``, which would mean that ngspice lost the operating point.",
+        "",
+        "::",
+        "",
+        f"    {' '.join(shared)}",
+        "",
+    ]
 
     summary = []
     for name, result in results.items():
@@ -284,7 +338,7 @@ def crossings_page(runs, target):
                 state["passives"],
                 f"{state['vdd']:g}",
                 f"{state['temp']:g}",
-                f"``{options(result['command'], shared)}``",
+                f"``{run_options(result['command'], shared)}``",
                 str(len(result["rows"]) - len(missed)),
                 str(len(missed)),
                 str(len(result["fallen"])),
@@ -311,15 +365,46 @@ def crossings_page(runs, target):
         lines += [title, "-" * len(title), ""]
         table = []
         for row in result["rows"]:
-            value = number(row["values"][0][1]) if row["values"] else ""
+            if row["values"]:
+                value = number(row["values"][0][1])
+            else:
+                value = number(result["printed"][row["figure"]]) if row["figure"] in result["printed"] else ""
             table.append([row["name"], row["figure"], row["limit"], value, row["unit"], short_status(row["status"])])
         lines += [simple_table(["Row", "Figure", "Limit", "Value", "Unit", "Status"], table), ""]
+        if result["headroom"]:
+            lines += [f"The op bench's own report gives the {result['headroom']}.", ""]
         for row_name, reason in result["reasons"].items():
             lines += [f"signoff on {row_name}: {reason}", ""]
         for run in result["fallen"]:
             lines += [f"The operating point fell back to a transient one in ``{run}``.", ""]
     failed = bool(failures) or any(line[-1] != "met" for line in summary)
     return "\n".join(lines), failures, failed
+
+
+def sample_figures(folder, figure):
+    # each sample's figure as its run printed it, for a row that signoff leaves without values
+    # because some of its runs failed; a run whose post failed, or whose operating point fell back
+    # to a transient one, is left out, since its deck may have printed a figure all the same
+    bench, name = figure.split(".", 1)
+    values = []
+    for run in sorted((Path(folder) / "spec" / bench).glob("*_sample_*")):
+        post_log = run / "post.log"
+        if not post_log.exists() or re.search(r"^measure\.\w+: ", read_text(post_log), re.MULTILINE):
+            continue
+        if (run / "run.log").exists() and FALLBACK in read_text(run / "run.log"):
+            continue
+        for log in ("post.log", "run.log"):
+            path = run / log
+            if not path.exists():
+                continue
+            found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", read_text(path), re.MULTILINE)
+            if found:
+                try:
+                    values.append((run.name.replace("_sample_", " sample "), float(found[-1])))
+                except ValueError:
+                    raise MeasureError(f"{path}: {name} is '{found[-1]}', not a number") from None
+                break
+    return values
 
 
 def worst_and_best(row, values):
@@ -340,22 +425,12 @@ def spread(values):
 
 
 def mismatch_page(runs, target):
+    runs_by_name = dict(runs)
     results = {}
     failures = {}
     for name, folder in runs:
         try:
-            command, config, benches = command_of(folder)
-            bench_folders = bench_runs(folder, benches)
-            fallen = check_runs(bench_folders)
-            rows = judged_rows(folder, config)
-            results[name] = {
-                "command": command,
-                "conditions": conditions(bench_folders[0]),
-                "runs": len(bench_folders),
-                "fallen": fallen,
-                "rows": rows,
-                "reasons": reasons(folder, [row["name"] for row in rows if not row["status"].startswith("met")]),
-            }
+            results[name] = run_record(folder)[1]
         except MeasureError as error:
             failures[name] = str(error)
 
@@ -373,7 +448,10 @@ def mismatch_page(runs, target):
         "pole window. The gain and window rows with samples are set in ``signoff/records/mismatch.toml``,",
         "because the sign-off configuration holds them at the nominal device only. The worst sample is",
         "the one nearest the limit, and for the window the one nearest either bound by ratio. The spread",
-        "is the standard deviation over the samples.",
+        "is the standard deviation over the samples. Rows without samples hold the nominal device, as the",
+        "sign-off configuration judges them. Where a run of a row failed, signoff gives the row no value,",
+        "and the table takes the figures that the remaining runs printed (marked printed), which signoff",
+        "has not judged; a run whose post failed is not among them.",
         "",
         "Figures",
         "-------",
@@ -382,27 +460,36 @@ def mismatch_page(runs, target):
     table = []
     for name, result in results.items():
         for row in result["rows"]:
-            values = [value for _, value in row["values"]]
-            if not values:
-                table.append([row["name"], name, row["limit"], "", "", "", "0", short_status(row["status"])])
+            located = row["values"]
+            count = str(len(located)) if row["sampled"] else "nominal"
+            if not located and row["sampled"]:
+                located = sample_figures(runs_by_name[name], row["figure"])
+                count = f"{len(located)} printed"
+            limit = f"{row['limit']} {row['unit']}"
+            if not located:
+                table.append([row["name"], name, limit, "", "", "", "", "0", short_status(row["status"])])
                 continue
+            values = [value for _, value in located]
             worst, best = worst_and_best(row, values)
-            deviation = spread(values)
+            where = next(place for place, value in located if value == worst)
+            deviation = spread(values) if row["sampled"] else None
             table.append(
                 [
                     row["name"],
                     name,
-                    f"{row['limit']} {row['unit']}",
+                    limit,
                     number(worst),
-                    number(best),
+                    where,
+                    number(best) if row["sampled"] else "",
                     number(deviation) if deviation is not None else "",
-                    str(len(values)),
+                    count,
                     short_status(row["status"]),
                 ]
             )
     for name in failures:
-        table.append(["", name, "", "", "", "", "", "no figure"])
-    lines += [simple_table(["Row", "Run", "Limit", "Worst", "Best", "Spread", "Samples", "Status"], table), ""]
+        table.append(["", name, "", "", "", "", "", "", "no figure"])
+    header = ["Row", "Run", "Limit", "Worst", "Worst at", "Best", "Spread", "Samples", "Status"]
+    lines += [simple_table(header, table), ""]
     if failures:
         lines += ["These runs gave no figure, and the make target fails:", ""]
         lines += [f"- {name}: {reason}" for name, reason in failures.items()]
@@ -416,13 +503,28 @@ def mismatch_page(runs, target):
     lines += ["Runs", "----", "", "Each run is one call, with its own output folder under ``build/mismatch``.", ""]
     rows = []
     for name, result in results.items():
-        state = result["conditions"]
         rows.append([name, f"``{result['command']}``", str(result["runs"]), str(len(result["fallen"]))])
     lines += [simple_table(["Run", "Command", "Bench runs", "Transient op"], rows), ""]
     failed = bool(failures) or any(
         result["fallen"] or any(not row["status"].startswith("met") for row in result["rows"]) for result in results.values()
     )
     return "\n".join(lines), failures, failed
+
+
+def run_length(run):
+    # the last transient of the deck, after the power-up one that seeds the operating point
+    found = re.findall(r"^tran\s+(\S+)\s+(\S+)\s+\S+\s+(\S+)", read_text(Path(run) / "run.sp"), re.MULTILINE)
+    if not found:
+        raise MeasureError(f"{run}/run.sp holds no transient with a largest step")
+    _, stop, largest = found[-1]
+    return f"for {seconds(stop) * 1e3:g} ms at a largest step of {seconds(largest) * 1e6:g} us"
+
+
+def seconds(text):
+    match = re.fullmatch(r"([0-9.]+(?:e[-+]?[0-9]+)?)(m|u|n)?s?", text.lower())
+    if not match:
+        raise MeasureError(f"'{text}' is not a time")
+    return float(match.group(1)) * {None: 1, "m": 1e-3, "u": 1e-6, "n": 1e-9}[match.group(2)]
 
 
 def sideband_page(runs, target):
@@ -433,16 +535,22 @@ def sideband_page(runs, target):
             command, _, benches = command_of(folder)
             bench_folders = bench_runs(folder, benches)
             fallen = check_runs(bench_folders)
+            words = command.split()
+            corners = words[words.index("--corner") + 1].split(",") if "--corner" in words else []
+            bench_folders.sort(key=lambda run: corners.index(run.name) if run.name in corners else len(corners))
             figures = []
             for run in bench_folders:
                 values = read_printed(run / "post.log", SIDEBAND_FIGURES)
                 figures.append((conditions(run), run.name, values))
-            results[name] = {"command": command, "fallen": fallen, "figures": figures}
+            results[name] = {"command": command, "fallen": fallen, "figures": figures, "length": run_length(bench_folders[0])}
         except MeasureError as error:
             failures[name] = str(error)
 
+    lengths = {result["length"] for result in results.values()}
+    length = lengths.pop() if len(lengths) == 1 else "with the run lengths of each deck"
+
     lines = [
-        "Supply tone sidebands",
+        "Supply-tone sidebands",
         "=====================",
         "",
         f"This page is generated by ``{target}``, which runs ``benches/records/sideband.spice`` with",
@@ -450,17 +558,25 @@ def sideband_page(runs, target):
         "text by hand. Every figure comes from the schematic with the extracted ota_pair and cfb_array",
         "(``make layout``).",
         "",
-        "A supply tone that reaches VTUNE moves the conductance of the two pseudo-resistors. Under signal",
-        "the two sides carry the carrier in antiphase, so the tone is mixed into differential sidebands",
-        "beside the carrier, which neither ``.noise`` nor the AC psrr bench can see (design review, DR11).",
-        "The bench runs the whole circuit in transient as the tran bench does, with the full sensor signal",
-        "(20 fC of Coriolis and 100 fC of quadrature charge, 2 V of drive) and 10 mV at 100 Hz on the",
-        "supply. After the first 10 ms, the post fits the differential output over whole pairs of 100 Hz",
-        "periods at the carrier, at the carrier less and plus 100 Hz, and at the carrier less and plus",
-        "50 Hz, together with a slow trend, the carrier's harmonics and the tone itself. A plain Fourier",
-        "sum over the same window would leak the carrier's negative-frequency image and the dc drift into",
-        "the sideband bins. The sidebands are given per volt of the tone measured at VDD. The bins at",
-        "50 Hz hold no product of the tone, so they show the floor of the measurement.",
+        "A supply tone that reaches VTUNE moves the conductance of both pseudo-resistors. Under signal",
+        "the two sides carry different voltages, so the tone is mixed into differential sidebands beside",
+        "the carrier, which neither ``.noise`` nor the AC psrr bench can see (design review, DR11). The",
+        "bench runs the whole circuit in transient as the tran bench does, from the same power-up seed,",
+        "with the full sensor signal (20 fC of Coriolis and 100 fC of quadrature charge, 2 V of drive)",
+        f"and a tone at {TONE:g} Hz on the supply (the Tone column), {length}.",
+        "",
+        f"The post drops the first {SETTLE * 1e3:g} ms and fits the differential output over the whole pairs of 100 Hz",
+        "periods that follow. The fit holds the carrier, the components 50, 100 and 150 Hz to either",
+        "side of it, the tone and its harmonics at baseband, the carrier's harmonics and a slow trend.",
+        "A plain Fourier sum over the same window is not enough, because 31.8 kHz is no whole multiple",
+        "of 100 Hz, so the carrier's negative-frequency image and the slow dc drift would leak into the",
+        "sideband bins. Every component is given per volt of the tone measured at VDD.",
+        "",
+        "The components at 50 and 150 Hz from the carrier hold no product of the tone. The largest of",
+        "them is the floor of the measurement, and a sideband near the floor is not resolved. The",
+        "change is the largest difference between the sidebands of the two halves of the window, against",
+        "the sideband of the whole window, and shows how far the circuit is from a steady state.",
+        "The component at 100 Hz is the tone that reaches the differential output directly.",
         "",
         "Figures",
         "-------",
@@ -480,11 +596,13 @@ def sideband_page(runs, target):
                     f"{values['lower_uv_per_v']:.3g}",
                     f"{values['upper_uv_per_v']:.3g}",
                     f"{values['floor_uv_per_v']:.3g}",
+                    f"{values['change_pct']:.3g}",
+                    plain(values["baseband_uv_per_v"]),
                     f"{values['window_ms']:g}",
                 ]
             )
     for name in failures:
-        table.append([name, "", "", "", "", "", "", "", "", "no figure"])
+        table.append([name, "", "", "", "", "", "", "", "", "", "", "no figure"])
     lines += [
         simple_table(
             [
@@ -497,6 +615,8 @@ def sideband_page(runs, target):
                 "Lower (uV/V)",
                 "Upper (uV/V)",
                 "Floor (uV/V)",
+                "Change (%)",
+                "At 100 Hz (uV/V)",
                 "Window (ms)",
             ],
             table,
@@ -513,9 +633,9 @@ def sideband_page(runs, target):
     for result in results.values():
         for run in result["fallen"]:
             lines += [f"The operating point fell back to a transient one in ``{run}``.", ""]
-    lines += ["Runs", "----", ""]
+    lines += ["Runs", "----", "", "The figures come from this call, with one run at each corner:", ""]
     for result in results.values():
-        lines += [f"``{result['command']}``", ""]
+        lines += ["::", "", f"    {result['command']}", ""]
     failed = bool(failures) or any(result["fallen"] for result in results.values())
     return "\n".join(lines), failures, failed
 
@@ -529,25 +649,19 @@ def main(argv=None):
     arguments.add_argument("output", help="the page to write")
     arguments.add_argument("target", help="the make target that runs the calls")
     arguments.add_argument("runs", nargs="+", metavar="NAME=FOLDER", help="an output folder of one signoff sim call and its name")
-    options_given = arguments.parse_args(argv)
+    options = arguments.parse_args(argv)
 
-    runs = []
-    for item in options_given.runs:
-        name, _, folder = item.partition("=")
-        if not name or not folder:
-            print(f"measure.records: '{item}' is not NAME=FOLDER", file=sys.stderr)
-            sys.exit(1)
-        runs.append((name, folder))
+    runs = named_runs("records", options.runs)
     try:
-        text, failures, failed = PAGES[options_given.page](runs, options_given.target)
+        text, failures, failed = PAGES[options.page](runs, options.target)
     except MeasureError as error:
         print(f"measure.records: {error}", file=sys.stderr)
         sys.exit(1)
-    Path(options_given.output).write_text(text)
+    Path(options.output).write_text(text)
     for name, reason in failures.items():
         print(f"measure.records: {name}: {reason}", file=sys.stderr)
     if failed:
-        print(f"measure.records: {options_given.output} records a run that is not met", file=sys.stderr)
+        print(f"measure.records: {options.output} records a run that is not met", file=sys.stderr)
         sys.exit(1)
 
 

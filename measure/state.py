@@ -38,21 +38,36 @@ def check_state(values):
     return offset
 
 
-def require():
+def require(after=()):
+    """Checks state.txt, and each state that a bench printed after a small-signal analysis.
+
+    ngspice solves the operating point again for every ac and noise analysis, and at one ff_hot
+    mismatch sample that solution left the state of state.txt for a second one with both inputs
+    near ground. A bench therefore solves the point once more after each such analysis, from the
+    analysis's own solution, and prints it to the file named in after.
+    """
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise MeasureError("SIGNOFF_DIR is not set")
     check_log(Path(folder) / "run.log")
-    return check_state(read_state(Path(folder) / "state.txt"))
+    offset = check_state(read_state(Path(folder) / "state.txt"))
+    for name in after:
+        try:
+            check_state(read_state(Path(folder) / name))
+        except MeasureError as error:
+            raise MeasureError(f"after a small-signal analysis ({name}): {error}") from None
+    return offset
 
 
 def measure(arguments):
-    return [("input_offset_mv", require() * 1e3)]
+    return [("input_offset_mv", require(arguments.after) * 1e3)]
 
 
 def main(argv=None):
-    arguments = parser("state", "Checks that the operating point in state.txt and run.log is the intended one").parse_args(argv)
-    run("state", measure, arguments)
+    arguments = parser("state", "Checks that the operating point in state.txt and run.log is the intended one")
+    arguments.add_argument("--after", action="append", default=[], metavar="FILE",
+                           help="a state printed after a small-signal analysis, checked alike; may be repeated")
+    run("state", measure, arguments.parse_args(argv))
 
 
 if __name__ == "__main__":

@@ -30,14 +30,15 @@ XRD19 NR18 NR19 VSS rhigh w=0.5u l=100u
 XRD20 NR19 VSS VSS rhigh w=0.5u l=100u
 
 * error amplifier tail, 20 uA at the ota's source and cascode densities
-* the low-overdrive source leaves the cascode 0.14 V past saturation at 3.0 V and 80 C, where the
-* error pair's sources sit 0.8 V above the output common mode
+* the low-overdrive source leaves the cascode 0.21 V past saturation at ss_hot (3.0 V, 80 C), with
+* the error pair's sources a vsg above the output common mode (make op)
 XMT ET VBP VDD VDD sg13_hv_pmos w=32u l=2u ng=8
 XMTC ETAIL VCP ET VDD sg13_hv_pmos w=8u l=0.5u ng=1
 
-* error pair, weak inversion for headroom at 3.0 V and 80 C
-XMA EA CMS ETAIL ETAIL sg13_hv_pmos w=20u l=1u ng=2
-XMB VCMC VREF ETAIL ETAIL sg13_hv_pmos w=20u l=1u ng=2
+* error pair, wide for a low vsg: at 20u the tail cascode kept 36 mV past saturation at ss with bcs
+* passives, 3.0 V and 80 C; at 40u it keeps 116 mV, and pm_cm drops by about 6 deg
+XMA EA CMS ETAIL ETAIL sg13_hv_pmos w=40u l=1u ng=4
+XMB VCMC VREF ETAIL ETAIL sg13_hv_pmos w=40u l=1u ng=4
 
 * diode loads at the sink density, 1:1 into the ota's vcmc sinks
 XMDA EA EA VSS VSS sg13_hv_nmos w=3.2u l=5.25u ng=1

@@ -1,13 +1,14 @@
 .subckt prbias VDD VSS IREF VTUNE VFLOOR VPR SETTLE
 
-* ten microamps from the reference
+* ten microamps from the reference, a copy of the bias block's input diode
 XMN0 VPR IREF VSS VSS sg13_hv_nmos w=6u l=3u ng=1
 
 * vpr, 200 nA a unit
 * units of 1u/5u here and in every shifter source
 XMPA VPR VPR VDD VDD sg13_hv_pmos w=50u l=5u ng=50
 
-* division to 10 nA (vfloor), then to 417 pA
+* division to 10 nA (vfloor) and 417 pA, 24 000 in all, in repeated units of each polarity
+* long units hold each mirror to a few percent in weak inversion
 XMP1 VFLOOR VPR VDD VDD sg13_hv_pmos w=1u l=5u ng=1
 XMNB VFLOOR VFLOOR VSS VSS sg13_hv_nmos w=40u l=8u ng=20
 XMN2 PC VFLOOR VSS VSS sg13_hv_nmos w=2u l=8u ng=1
@@ -15,15 +16,17 @@ XMPC PC PC VDD VDD sg13_hv_pmos w=24u l=5u ng=24
 XMP3 ND PC VDD VDD sg13_hv_pmos w=1u l=5u ng=1
 XMND ND ND VSS VSS sg13_hv_nmos w=2u l=8u ng=1
 
-* common-mode copy near 0.45 vdd, 1.3 uA
+* common-mode copy near 0.45 vdd, 1.3 uA; its level only sets the replica's headroom, since every
+* shift is measured from the device's own source
 XRC1 VDD SR VSS rhigh w=0.5u l=440u
 XRC2 SR VSS VSS rhigh w=0.5u l=360u
 
-* reference gate: 100 units of the cell's device as a diode at 100 times its current
+* reference gate: 100 units of the cell's device as a diode at 100 times its current, 417 pA at tt,
+* so the cell's forward current is iref/2.4e6 and its resistance 2 ut/if, about 12 Gohm at every corner
 XMR GREF GREF SR SR sg13_hv_pmos w=100u l=2u ng=100
 XMN5 GREF ND VSS VSS sg13_hv_nmos w=2u l=8u ng=1
 
-* replica shifter, a copy of each side of the cell, driven from the common-mode copy
+* replica shifter, a copy of one side of the cell, driven from the common-mode copy
 XMFR VSS SR FR FR sg13_hv_pmos w=2u l=4u ng=1
 XMDR GS GS FR FR sg13_hv_pmos w=0.5u l=16u ng=1
 XMUR FR VPR VDD VDD sg13_hv_pmos w=2u l=5u ng=2

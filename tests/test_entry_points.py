@@ -47,8 +47,10 @@ def post(monkeypatch, capsys):
 def settled_state(folder, **values):
     # the operating point that every bench with an op leaves beside its data
     state = {"sp": 1.485, "sn": 1.486, "outp": 1.485, "outn": 1.485, "vres": 0.043, "settle": 0.001} | values
-    if not (folder / "state.txt").exists() or values:
-        (folder / "state.txt").write_text("".join(f"{name} = {value}\n" for name, value in state.items()))
+    # and the same state solved again after each small-signal analysis
+    for name in ("state.txt", "state_ac.txt", "state_ac1.txt", "state_ac2.txt"):
+        if not (folder / name).exists() or values:
+            (folder / name).write_text("".join(f"{key} = {value}\n" for key, value in state.items()))
     if not (folder / "run.log").exists():
         (folder / "run.log").write_text("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
 

@@ -16,7 +16,7 @@ CARRIER = 2 * np.pi * F0
 TONE = 2 * np.pi * 100
 
 
-def time_grid(stop=30e-3, step=0.5e-6, seed=5):
+def time_grid(stop=50e-3, step=0.5e-6, seed=5):
     # mostly the maximum step, with a shorter one now and then as the simulator takes
     generator = np.random.default_rng(seed)
     steps = np.where(generator.uniform(size=int(stop / step * 1.1)) < 0.05, step * 0.3, step)
@@ -24,7 +24,7 @@ def time_grid(stop=30e-3, step=0.5e-6, seed=5):
     return np.append(time[time < stop], stop)
 
 
-def output(time, lower=2e-6, upper=5e-6, halfway=0.0, onset=0.5e-3):
+def output(time, lower=2e-6, upper=5e-6, halfway=0.0, beyond=0.0, onset=0.5e-3):
     start = np.exp(-time / onset)
     return (
         0.012 * (1 - start)
@@ -32,6 +32,7 @@ def output(time, lower=2e-6, upper=5e-6, halfway=0.0, onset=0.5e-3):
         + lower * np.cos((CARRIER - TONE) * time + 1.1)
         + upper * np.sin((CARRIER + TONE) * time - 0.4)
         + halfway * np.cos((CARRIER + TONE / 2) * time)
+        + beyond * np.sin((CARRIER - 1.5 * TONE) * time)
         + 3e-5 * np.sin(TONE * time)
         + 0.01 * np.cos(2 * CARRIER * time)
     )
@@ -48,8 +49,10 @@ def test_sidebands_of_known_amplitude():
     assert result["tone_mv"] == pytest.approx(10, rel=1e-6)
     assert result["lower_uv_per_v"] == pytest.approx(200, rel=2e-3)
     assert result["upper_uv_per_v"] == pytest.approx(500, rel=2e-3)
-    assert result["window_ms"] == pytest.approx(20, rel=1e-9)
+    assert result["baseband_uv_per_v"] == pytest.approx(3000, rel=2e-3)
+    assert result["window_ms"] == pytest.approx(40, rel=1e-9)
     assert result["floor_uv_per_v"] < 0.5
+    assert result["change_pct"] < 0.5
 
 
 def test_sidebands_are_referred_to_the_measured_tone():
@@ -68,9 +71,12 @@ def test_carrier_alone_leaves_no_sideband():
 
 def test_floor_reads_the_halfway_bins():
     time = time_grid()
-    result = sidebands(time, output(time, halfway=3e-6), supply(time))
+    result = sidebands(time, output(time, halfway=3e-6, beyond=1e-6), supply(time))
     assert result["floor_uv_per_v"] == pytest.approx(300, rel=2e-3)
     assert result["upper_uv_per_v"] == pytest.approx(500, rel=2e-3)
+    result = sidebands(time, output(time, halfway=1e-6, beyond=3e-6), supply(time))
+    assert result["floor_uv_per_v"] == pytest.approx(300, rel=2e-3)
+    assert result["lower_uv_per_v"] == pytest.approx(200, rel=2e-3)
 
 
 def test_unsettled_carrier_raises_the_floor():
@@ -78,21 +84,29 @@ def test_unsettled_carrier_raises_the_floor():
     assert sidebands(time, output(time, onset=1e-3), supply(time))["floor_uv_per_v"] > 10
 
 
+def test_growing_sideband_shows_as_change():
+    time = time_grid()
+    growing = output(time) + 4e-6 * (time / 50e-3) * np.sin((CARRIER + TONE) * time - 0.4)
+    result = sidebands(time, growing, supply(time))
+    assert result["change_pct"] > 10
+    assert sidebands(time, output(time), supply(time))["change_pct"] < 0.5
+
+
 def test_window_takes_whole_pairs_of_periods_after_settling():
-    time = time_grid(stop=41e-3)
+    time = time_grid(stop=89e-3)
     result = sidebands(time, output(time), supply(time))
-    assert result["window_ms"] == pytest.approx(20, rel=1e-9)
-    assert sidebands(time, output(time), supply(time), settle=1e-3)["window_ms"] == pytest.approx(40, rel=1e-9)
+    assert result["window_ms"] == pytest.approx(40, rel=1e-9)
+    assert sidebands(time, output(time), supply(time), settle=5e-3)["window_ms"] == pytest.approx(80, rel=1e-9)
 
 
 def test_short_run_coarse_steps_or_no_tone_fail():
-    time = time_grid(stop=29e-3)
+    time = time_grid(stop=49e-3)
     with pytest.raises(MeasureError, match="too short"):
         sidebands(time, output(time), supply(time))
     time = time_grid()
     with pytest.raises(MeasureError, match="carries"):
         sidebands(time, output(time), supply(time, tone=0))
-    coarse = np.linspace(0, 30e-3, 30001)
+    coarse = np.linspace(0, 50e-3, 50001)
     with pytest.raises(MeasureError, match="time step"):
         sidebands(coarse, output(coarse), supply(coarse))
 
@@ -126,7 +140,16 @@ def test_post_prints_the_figures(tmp_path):
     )
     assert result.returncode == 0, result.stderr
     values = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert list(values) == ["carrier_mv", "tone_mv", "lower_uv_per_v", "upper_uv_per_v", "floor_uv_per_v", "window_ms"]
+    assert list(values) == [
+        "carrier_mv",
+        "tone_mv",
+        "lower_uv_per_v",
+        "upper_uv_per_v",
+        "floor_uv_per_v",
+        "change_pct",
+        "baseband_uv_per_v",
+        "window_ms",
+    ]
     assert float(values["lower_uv_per_v"]) == pytest.approx(200, rel=2e-3)
     assert float(values["upper_uv_per_v"]) == pytest.approx(500, rel=2e-3)
 

@@ -1,7 +1,7 @@
 import pytest
 
 from measure import MeasureError
-from measure.state import check_log, check_state, read_state
+from measure.state import check_log, check_state, read_state, require
 
 GOOD = {"sp": 1.485, "sn": 1.486, "outp": 1.4850, "outn": 1.4846, "vres": 0.043, "settle": 0.001}
 
@@ -67,3 +67,17 @@ def test_garbled_state_fails(tmp_path, text, message):
         read_state(path)
     with pytest.raises(MeasureError, match="cannot read"):
         read_state(tmp_path / "absent.txt")
+
+
+def test_state_after_a_small_signal_analysis(tmp_path, monkeypatch):
+    # the second solution met at ff_hot sample 23: both inputs near ground after the ac analysis
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "run.log").write_text("Note: Starting source stepping\nNote: Source stepping completed\n")
+    write(tmp_path, GOOD)
+    write(tmp_path, GOOD, "state_ac.txt")
+    assert require(after=("state_ac.txt",)) == pytest.approx(1.2e-3, abs=1e-9)
+    write(tmp_path, dict(GOOD, sp=0.0833, sn=0.0828, outp=1.6735, outn=1.5962), "state_ac.txt")
+    with pytest.raises(MeasureError, match=r"after a small-signal analysis \(state_ac.txt\).*output common mode"):
+        require(after=("state_ac.txt",))
+    with pytest.raises(MeasureError, match="cannot read"):
+        require(after=("state_ac2.txt",))

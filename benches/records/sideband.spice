@@ -28,7 +28,7 @@ let settle = v(xdut.xamp.settle)
 print sp sn outp outn vres settle > state.txt
 
 save outp outn vdd
-tran 0.5u 30m 0 0.5u
+tran 0.5u 50m 0 0.5u
 let vd = v(outp)-v(outn)
 let supply = v(vdd)
 wrdata sideband.txt vd supply

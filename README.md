@@ -8,81 +8,78 @@ electrodes alike and leaves the differential output, which is the amplifier's he
 common-mode charge rejection. A constant-gm reference biases the OTA, so its loop gain holds over
 process and temperature.
 
+The DC feedback is a pseudo-resistor on each side whose resistance is bounded: a replica loop sets
+its gates so that each cell is 4 to 40 Gohm at every corner, which puts the feedback pole between 4
+and 40 Hz. At power-up a settle timer holds the pseudo-resistors low for 0.45 to 1.4 ms, so the
+inputs follow the outputs quickly, and then releases them.
+
 ```
  VDD
   │
- cgm_ref ──IREF──▶ bias ──VBP VCP VCN VBN──▶ ota (ota_pair) ◀──VCMC── cmfb ◀── OUTP, OUTN
-                                              ▲      ▲                 (0.45 VDD inside)
- SP ──┬───────────────── VIN ─────────────────┘      │
-      ├── cfb_array ──── OUTP ◀── VOP                │
-      └── pseudo_r ───── OUTP                        │
- SN ──┬───────────────── VIP ────────────────────────┘
-      ├── cfb_array ──── OUTN ◀── VON
-      └── pseudo_r ───── OUTN
+ cgm_ref ──IREF──┬─▶ bias ──VBP VCP VCN VBN──▶ ota (ota_pair) ◀──VCMC── cmfb ◀── OUTP, OUTN
+                 │                                                       (0.45 VDD inside)
+                 └─▶ prbias ──VTUNE VFLOOR VPR SETTLE──▶ pseudo_r, both sides
+
+ SP ──┬──────────── VIN ──▶ ota ──▶ VOP ── OUTP
+      ├── cfb_array ─────────────────────── OUTP
+      └── pseudo_r ──────────────────────── OUTP
+ SN ──┬──────────── VIP ──▶ ota ──▶ VON ── OUTN
+      ├── cfb_array ─────────────────────── OUTN
+      └── pseudo_r ──────────────────────── OUTN
 ```
 
 ## Results
 
-From the sign-off run of `signoff/laggyrofront.toml` that `make test` made in `.ci/run` on a clean
-clone on 2026-12-24 (signoff 1.6c, ngspice 45, the IHP SG13G2 models under `$PDK_ROOT`). Every
-figure comes from the schematic: all blocks are transistors with estimated wire loads, and no layout is drawn yet. Corners
-are tt (3.3 V, 27 C), ss_cold (3.0 V, −40 C), ss_hot (3.0 V, 80 C) and ff_hot (3.6 V, 80 C), and the
-mismatch rows take 30 fixed-seed samples at tt.
-
-| Row | Limit | Worst | Where | Range over the run | Status |
-|---|---|---|---|---|---|
-| noise | ≤ 20 nV/rtHz | 10.76 | ss_hot | 8.27 to 10.76 | met |
-| gain | ≤ 3 % | 0.629 | ff_hot | 0.435 to 0.629 | met |
-| fb_pole | ≤ 7.95 kHz | 0.0119 | ff_hot | 0.00145 to 0.0119 | met |
-| cmrr | ≥ 40 dB | 70.2 | tt sample 17 | 70.2 to 98.6 | met on the schematic, extracted core not drawn yet |
-| psrr | ≤ 5 mV/V | 0.421 | tt sample 26 | 0.032 to 0.421 | met |
-| pm_dm | ≥ 55 deg | 83.7 | ss_cold | 83.7 to 84.7 | met |
-| pm_cm | ≥ 55 deg | 70.2 | ff_hot | 70.2 to 72.4 | met |
-| startup_ref | ≤ 20 us | 8.44 | ss_cold | 5.52 to 8.44 | met |
-| startup_cm | ≤ 20 us | 10.26 | ss_cold | 10.14 to 10.26 | met |
-| power | ≤ 2 mW | 1.29 | tt | | met |
-| function_tt | ≤ 3 % | 0.509 | tt | | met |
-| function | ≤ 3 % | 0.628 | ff_hot | 0.434 to 0.628 | met |
-| model_noise | ≤ 1.5 dB | | | | open, the model is not built yet |
-| drift (stretch) | ≤ 50 ppm/C | 11.2 | tt | | met on the schematic |
-
-The list of what is still open, with the reason for each, is `signoff/pending`, which `make test`
-prints at the end. The benches keep a noiseless 100 Gohm resistor across each pseudo-resistor and
-run with a 100 Tohm shunt on every node, because without them ngspice found no operating point at
-ss_hot and fell back to a transient one. Where the cell's R_FB is above 100 Gohm (tt and the cold
-and slow corners) the fb_pole figure is therefore the helper resistor's, near 1.5 Hz, and not the
-cell's.
+RESULTS
 
 ## Blocks
 
 | Cell | Ports | Function |
 |---|---|---|
-| cgm_ref | VDD VSS IREF | beta multiplier (K = 4, rppd resistor) with a start-up leg, 9.87 uA out at tt (startup bench, end of run) |
+| cgm_ref | VDD VSS IREF | beta multiplier (K = 4, rppd resistor) with a start-up leg |
 | bias | VDD VSS IREF VBP VCP VCN VBN | cascoded mirrors of IREF and the cascode gate voltages |
+| prbias | VDD VSS IREF VTUNE VFLOOR VPR SETTLE | divides IREF by 24 000 for a replica of one pseudo-resistor side, sets VTUNE by an error amplifier, and runs the settle timer |
 | ota | VDD VSS VIP VIN VOP VON VBP VCP VCN VBN VCMC | folded cascode with a PMOS input pair, tail 200 uA |
-| ota_pair | VIP VIN DP DN TAIL | input pair, 640u/0.6u a side in ABBA/BAAB rows with dummies, well on TAIL |
+| ota_pair | VIP VIN DP DN TAIL | input pair, drawn: 640u/0.6u a side in interleaved rows with dummies, well on TAIL |
 | cmfb | VDD VSS VOP VON VCMC VBP VCP | rhigh output sense with MIM bypass, divider to 0.45 VDD, error amplifier |
-| pseudo_r | A B | MOS pseudo-resistor from output to input, sized for at least 4 Gohm at ff_hot |
-| cfb_array | SP OUTP SN OUTN VSS | four 250 fF cap_cmim units a side in common centroid, dummy ring |
-| laggyrofront | VDD VSS SP SN OUTP OUTN | the top, wiring only |
+| pseudo_r | A B VTUNE VFLOOR VPR SETTLE VDD VSS | two 1u/2u PMOS in series, each gate a tuned shift below its own terminal, so the element is odd and bounded |
+| cfb_array | SP OUTP SN OUTN VSS | drawn: four 250 fF cap_cmim units a side in common centroid, dummy ring |
+| chargeamp | VDD VSS SP SN OUTP OUTN VIN VIP VOP VON IREFO IREFI | all the wiring and the estimated wire loads; the OTA's inputs and outputs and IREF are ports, so a probe bench can break them |
+| laggyrofront | VDD VSS SP SN OUTP OUTN | the top: chargeamp with those ports joined |
 
-The cells are hand-written SPICE in `spice/`, one block a file. The testbenches are plain ngspice
-decks in `benches/`, with the bench sensor (1 pF static, a 1.5 Mohm motional branch at 2e5 rad/s,
-100 fF of feedthrough to a 2 V drive, and Coriolis and quadrature charge) in `benches/sensor.spice`.
-The Python in `measure/` reads the decks' data and prints each figure, with its unit tests in
-`tests/`. The design review, with the test or run that covers each finding, and the design failures met so
-far are kept under `doc/`.
+The cells are hand-written SPICE in `spice/`, one block a file. ota_pair and cfb_array are drawn in
+`layout/core.py` (KLayout, run by `make layout`), and every bench simulates them from their Magic
+extraction; their own sign-off configurations, `signoff/ota_pair.toml` and `signoff/cfb_array.toml`,
+run DRC, LVS and the balance of their two sides. The testbenches are plain ngspice decks in
+`benches/`, with the bench sensor (1 pF static, a 1.5 Mohm motional branch at 2e5 rad/s, 100 fF of
+feedthrough to a 2 V drive, and Coriolis and quadrature charge) in `benches/sensor.spice`. Each bench
+that needs an operating point first powers the amplifier up in a transient and seeds the point from
+it (`benches/seed.spice`, `benches/seedsteps.spice`), and its post fails the run when the point, or
+the point that an ac or noise analysis solved again, is not the intended state. The Python in
+`measure/` reads the decks' data and prints each figure, with its unit tests in `tests/`. Under
+`doc/` are the design review with the test or run that covers each finding, the design failures,
+the operating point of every device, and the records of the crossings, mismatch and supply-tone
+runs.
 
 ## Use
 
-    make sim     # the typical whole-circuit transient, with its gain error and power
-    make test    # unit tests, then signoff run on every configuration in signoff/, then the open list
+    make test              # unit tests, layout rules, signoff run on every configuration in signoff/, then the open list
+    make sim               # the typical whole-circuit transient at tt, with its gain error and power
+    make layout            # draw ota_pair and cfb_array into build/gds/
+    make plots             # their layout plots, doc/ota_pair.png and doc/cfb_array.png
+    make op                # operating point of every device at the corners and crossings, doc/operating_point.rst
+    make crossings         # each block's shortest benches at the crossings of the ranges, doc/crossings.rst
+    make records-mismatch  # cmrr, psrr and gain mismatch samples beyond tt, doc/mismatch.rst
+    make records-sideband  # a supply tone under the full signal, doc/sideband.rst
+
+The last four are records outside CI; each page is generated by its target and names its runs.
 
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the machine, to judge every row. Its
 last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
-failure is on the open list, which is the state of the project now. The simulations run in ngspice
-45 on the IHP SG13G2 models under `$PDK_ROOT`. KLayout, Magic and Netgen will draw, extract and
-compare the core. `.ci/run` installs make and a Python virtual environment with NumPy and pytest,
-and runs `make test`.
+failure is on the open list, `signoff/pending`, which is the state of the project now. The
+simulations run in ngspice 45 on the IHP SG13G2 models under `$PDK_ROOT`. KLayout draws the core
+cells (its Python module, the `klayout` package from PyPI, runs the rule checks of `make rules`), and
+signoff extracts them with Magic and compares them with Netgen. `.ci/run` installs make and a Python
+virtual environment with NumPy, pytest and klayout, and runs `make test`.
