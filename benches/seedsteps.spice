@@ -1,7 +1,9 @@
 * power-up, then the settle state just before the release as the next operating point's seed, with
 * flat at 0; drift runs these steps once at each of its temperatures, and since the closing reset
 * re-reads the deck, it sets the temperature again after them
-option method=gear reltol=1e-4
+* reltol 1e-5: at 1e-4 ngspice gave up on some power-ups with "timestep too small" at the reference
+* (see the design failures page); the measured effect on the sign-off figures is given there
+option method=gear reltol=1e-5
 tran 1u 3m 0 1u uic
 * seedplot names the power-up run, which the startup bench reads
 set seedplot = $curplot

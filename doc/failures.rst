@@ -183,16 +183,33 @@ found ngspice giving up on the seeding power-up with "timestep too small" at the
 node, 2 to 4 us into the supply ramp: in the op bench at ff with wcs passives, 3.6 V and -40 C, and in
 2 of 30 gain samples at ss_cold. With no seed the operating point then fell back to a transient one, and
 the state check failed the run. The same abort met the nominal startup bench at ss_cold during a trial
-of a 60u CMFB pair. The reference's start-up snaps on during the ramp; raising the iteration limit
-``itl4`` to 100 changed nothing, while the trapezoidal rule ran through in all three failing runs tried
-(gain sample 11 at ss_cold, and with the 60u pair cmrr sample 5 and the startup bench at ss_cold), and
-the default ``reltol`` of 1e-3 in two of them. A second power-up with the trapezoidal rule inside the
-deck made those runs complete, but signoff fails a run whose log holds the abort, so that was
-withdrawn. Not fixed: the seeding power-up keeps the gear rule, and a record that meets the abort
-lists the run as failed. With the present circuit the crossings record meets it in the dmloop and
-cmloop benches at ff with wcs passives, 3.0 V and -40 C. In the same records, sample 14 of the ff_hot
-mismatch runs found no operating point from its seed (gmin and source stepping failed) in the cmrr,
-psrr and gain benches, and is listed as failed there too.
+of a 60u CMFB pair, the dmloop and cmloop benches at ff with wcs passives, 3.0 V and -40 C after the
+40u pair went in, and, in the sign-off run, the planted start-up fault at ff_hot, where the reference
+without its start-up leg snaps on from leakage 35 us into the run; signoff then had no value for that
+run, and the fault counted as not caught. Raising the iteration limit ``itl4`` to 100 changed nothing.
+A second power-up with the trapezoidal rule inside the deck made the runs complete, but signoff fails a
+run whose log holds the abort, so that was withdrawn.
+
+Fix, numerical only: the power-up runs at ``reltol`` 1e-5 instead of 1e-4. Every one of the six
+aborted runs above then ran through, in 16 to 33 s each, and the planted fault is caught at all four
+corners. Against 1e-4 in the sign-off run (``signoff run signoff/laggyrofront.toml``, both with the 40u
+pair), the figures of the small-signal rows, power, function, drift and headroom agree to 0.01 % or
+better, startup_ref and startup_cm move by up to 0.9 %, dc_shift by 0.1 %, and input_settle and
+release_offset, which are tens of microvolts and a few microvolts, by up to 45 %.
+
+No operating point in one ff_hot mismatch sample
+------------------------------------------------
+
+Sample 14 of the ff_hot mismatch runs finds no operating point from its seed in the cmrr, psrr and gain
+benches: gmin stepping and source stepping fail, ngspice falls back to a transient operating point with
+the inputs about 70 mV below the outputs, and the state check fails the run (``make
+records-mismatch``). Its power-up transient is sound: the inputs sit within 4 mV of the output common
+mode from the release at 0.49 ms to the end of the run at 3 ms and move by 0.1 mV in that time, so the
+fallback's state is not the circuit's rest. Three attempts, each on the cmrr deck of that sample, left
+the fallback in place: the power-up at ``reltol`` 1e-5; the iteration limits ``itl1`` at 500 and 2000,
+``itl6`` at 500, ``gminfactor`` at 2 and ``abstol`` at 1 pA, each alone and the first three together;
+and nodesets from the end of the power-up instead of from just before the release. Not fixed: the
+sample is listed in the open list, and the cause is not known.
 
 Drift bench at -40 C after a change of the CMFB
 -----------------------------------------------
