@@ -30,7 +30,47 @@ inputs follow the outputs quickly, and then releases them.
 
 ## Results
 
-RESULTS
+From `.ci/run` on a clean clone of commit ea0e829 (2026-12-24, signoff 1.6c, ngspice 45): `make test`
+runs `signoff run` on each configuration. Every figure of the whole amplifier is simulated from the
+extraction of the drawn ota_pair and cfb_array and from the SPICE netlists of the other cells (the
+view column says so; signoff itself prints "met on the schematic" because not every cell is drawn).
+The worst figure is over the four corners of the limits copy, `signoff/laggyrofront.limits.toml` (tt at 3.3 V and 27 °C,
+ss_cold at 3.0 V and −40 °C, ss_hot at 3.0 V and 80 °C, ff_hot at 3.6 V and 80 °C), and for cmrr and
+psrr over their 30 mismatch samples at tt. The rows from noise to model_noise are the
+specification's, and drift is its stretch row; headroom, fb_window, input_settle, release_offset and
+dc_shift are the project's own rows for the headroom and the DC feedback.
+
+| Row | Limit | Worst | Where | Range | View | Status |
+|---|---|---|---|---|---|---|
+| noise | at most 20 nV/rtHz | 10.998 | ss_hot | 8.6389 to 10.998 | schematic, extracted core | met |
+| gain | at most 3 % | 0.76341 | ff_hot | 0.62023 to 0.76341 | schematic, extracted core | met |
+| fb_pole | at most 7.95 kHz | 0.017492 | ff_hot | 0.010769 to 0.017492 | schematic, extracted core | met |
+| cmrr | at least 40 dB | 69.444 | tt sample 13 | 69.444 to 103.03 | schematic, extracted core | met |
+| psrr | at most 5 mV/V | 0.53118 | tt sample 13 | 0.00084083 to 0.53118 | schematic, extracted core | met |
+| pm_dm | at least 55 deg | 83.347 | ss_cold | 83.347 to 84.278 | schematic, extracted core | met |
+| pm_cm | at least 55 deg | 63.804 | ff_hot | 63.804 to 66.754 | schematic, extracted core | met |
+| startup_ref | at most 20 us | 8.5215 | ss_cold | 5.5042 to 8.5215 | schematic, extracted core | met |
+| startup_cm | at most 20 us | 10.278 | ss_cold | 10.152 to 10.278 | schematic, extracted core | met |
+| power | at most 2 mW | 1.3491 | tt |  | schematic, extracted core | met |
+| function_tt | at most 3 % | 0.73149 | tt |  | schematic, extracted core | met |
+| function | at most 3 % | 0.76201 | ff_hot | 0.61914 to 0.76201 | schematic, extracted core | met |
+| model_noise | at most 1.5 dB |  |  |  | none | open: the model and its bench are not built (issue 6) |
+| drift | at most 50 ppm/C | 9.5089 | tt |  | schematic, extracted core | met (stretch) |
+| headroom | at least 50 mV | 122.44 | ss_cold | 122.44 to 184.72 | schematic, extracted core | met |
+| fb_window | at least 0.004, at most 0.04 kHz | 0.010769 | ss_hot | 0.010769 to 0.017492 | schematic, extracted core | met |
+| input_settle | at most 10 mV | 1.0493 | ff_hot | 0.072 to 1.0493 | schematic, extracted core | met |
+| release_offset | at most 1 mV | 0.016355 | ff_hot | 0.0049273 to 0.016355 | schematic, extracted core | met |
+| dc_shift | at most 10 mV | 8.279 | ss_cold | 7.6226 to 8.279 | schematic, extracted core | met |
+
+The verdict of that run: laggyrofront SIGNOFF OPEN (17 of 18 rows met, the planted start-up fault
+caught; model_noise has no figure yet), ota_pair SIGNOFF PASS (area 2505.6 um²), cfb_array SIGNOFF
+PASS (area 7501.6 um²). Only SIGNOFF PASS is signed off, so the amplifier is not. The open items are
+in `signoff/pending`, which CI prints.
+
+Records outside CI, each page naming its command: `doc/crossings.rst` (12 of 12 crossings met),
+`doc/mismatch.rst` (cmrr worst 68.7 dB at ss_hot sample 13; ff_hot sample 14 finds no operating point
+and is an open item), `doc/sideband.rst` (supply tone under the full signal) and
+`doc/operating_point.rst` (every device at seven corner and supply combinations).
 
 ## Blocks
 
