@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim op test unit signoff pending clean layout plots rules crossings records-mismatch records-sideband
+.PHONY: all sim op test unit signoff pending clean layout plots rules crossings records-mismatch records-sideband results
 
 all: sim
 
@@ -93,6 +93,11 @@ signoff:
 		signoff run $$config || status=1; \
 	done; \
 	exit $$status
+
+# the README's results table from the last signoff run of the whole amplifier; RUN names that run
+RUN ?= make test
+results:
+	$(PYTHON) -m measure.results README.md build/signoff/laggyrofront signoff/laggyrofront.toml "$(RUN)"
 
 pending:
 	@echo "open items (signoff/pending):"

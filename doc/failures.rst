@@ -190,9 +190,11 @@ run, and the fault counted as not caught. Raising the iteration limit ``itl4`` t
 A second power-up with the trapezoidal rule inside the deck made the runs complete, but signoff fails a
 run whose log holds the abort, so that was withdrawn.
 
-Fix, numerical only: the power-up runs at ``reltol`` 1e-5 instead of 1e-4. Every one of the six
-aborted runs above then ran through, in 16 to 33 s each, and the planted fault is caught at all four
-corners. Against 1e-4 in the sign-off run (``signoff run signoff/laggyrofront.toml``, both with the 40u
+Fix, numerical only: the power-up runs at ``reltol`` 1e-5 instead of 1e-4. With it, the op bench at
+ff with wcs passives, 3.6 V and -40 C and the dmloop and cmloop benches at 3.0 V and -40 C run through
+(``make crossings``: no transient operating point in any crossing), all 30 gain samples at ss_cold
+give a figure (``make records-mismatch``), and the planted fault is caught at all four corners
+(``.ci/run``). Against 1e-4 in the sign-off run (``signoff run signoff/laggyrofront.toml``, both with the 40u
 pair), the figures of the small-signal rows, power, function, drift and headroom agree to 0.01 % or
 better, startup_ref and startup_cm move by up to 0.9 %, dc_shift by 0.1 %, and input_settle and
 release_offset, which are tens of microvolts and a few microvolts, by up to 45 %.
