@@ -75,6 +75,95 @@ records-sideband:
 	$(PYTHON) -m measure.records sideband doc/sideband.rst "make records-sideband" corners=build/sideband/corners || status=1; \
 	exit $$status
 
+# the datasheet's plots from a sign-off run of the whole amplifier and from the noise record
+NOISE ?= runs/noise
+.PHONY: figures
+# set for this target alone, because results gives RUN another meaning and default
+figures: RUN = build/signoff/laggyrofront
+figures:
+	$(PYTHON) -m measure.plots --run $(RUN) --noise $(NOISE) --out doc
+
+# records outside CI: each writes its call, its printed output, its summary and its small tables into
+# runs/NAME, keeps them when a run fails, and then exits non-zero
+RECORDS := noise range overload powerup leakage temperature
+RECORD_CORNERS := tt,ss_cold,ss_hot,ff_hot
+NOISE_CALL := signoff sim signoff/records/noise.toml model --corner $(RECORD_CORNERS) -j 2 --out build/records/noise
+RANGE_CALL := signoff sim signoff/records/range.toml range --corner $(RECORD_CORNERS) -j 2 --out build/records/range
+OVERLOAD_CALL := signoff sim signoff/records/overload.toml overload \
+	--corner tt_burst,ss_cold_burst,ss_hot_burst,ff_hot_burst -j 2 --out build/records/overload
+POWERUP_CALL := signoff sim signoff/records/powerup.toml powerup --corner $(RECORD_CORNERS) -j 2 --out build/records/powerup
+LEAKAGE_CALL := signoff sim signoff/records/leakage.toml leakage --corner $(RECORD_CORNERS) \
+	--at leak=1e-13,2e-13,5e-13,1e-12,1.5e-12,2e-12,2.5e-12,3e-12,4e-12,5e-12,1e-11,2e-11 --at polarity=1,-1 \
+	-j 2 --out build/records/leakage
+TEMPERATURE_CALL := signoff sim signoff/records/temperature.toml gain --corner tt,ss_hot,ff_hot \
+	--at temp=-40,-20,0,27,50,80 -j 2 --out build/records/temperature
+
+# $(1) names the record and $(2) is its call; the caller's status turns 1 on any failure
+define record_run
+	rm -rf build/records/$(1) runs/$(1); mkdir -p build/records/$(1) runs/$(1); \
+	echo "$(2)" > runs/$(1)/command; echo "$(2)"; \
+	$(2) > runs/$(1)/signoff.log 2>&1 || status=1; \
+	for file in table.md values.csv; do cp build/records/$(1)/spec/$$file runs/$(1)/ || status=1; done
+endef
+
+# $(1) names the record and $(2) its bench; every table that a run wrote, as runs/NAME/RUN_FILE
+define record_tables
+	for run in build/records/$(1)/spec/$(2)/*/; do \
+		ls $$run*.csv > /dev/null || status=1; \
+		for file in $$run*.csv; do cp $$file runs/$(1)/$$(basename $$run)_$$(basename $$file) || status=1; done; \
+	done
+endef
+
+.PHONY: records $(RECORDS:%=records-%)
+
+records:
+	@status=0; \
+	for record in $(RECORDS); do $(MAKE) --no-print-directory records-$$record || status=1; done; \
+	exit $$status
+
+# the datasheet's plot reads runs/noise/CORNER.csv
+records-noise:
+	@status=0; \
+	$(call record_run,noise,$(NOISE_CALL)); \
+	for run in build/records/noise/spec/model/*/; do \
+		cp $$run/model.csv runs/noise/$$(basename $$run).csv || status=1; \
+	done; \
+	exit $$status
+
+records-range:
+	@status=0; \
+	$(call record_run,range,$(RANGE_CALL)); \
+	$(call record_tables,range,range); \
+	exit $$status
+
+records-overload:
+	@status=0; \
+	$(call record_run,overload,$(OVERLOAD_CALL)); \
+	$(call record_tables,overload,overload); \
+	exit $$status
+
+records-powerup:
+	@status=0; \
+	$(call record_run,powerup,$(POWERUP_CALL)); \
+	for run in build/records/powerup/spec/powerup/*/; do \
+		cp $$run/powerup.csv runs/powerup/$$(basename $$run).csv || status=1; \
+	done; \
+	exit $$status
+
+records-leakage:
+	@status=0; \
+	$(call record_run,leakage,$(LEAKAGE_CALL)); \
+	$(PYTHON) -m measure.leakage --runs build/records/leakage/spec/leakage --into build/records/leakage/summary \
+		> runs/leakage/summary.log 2>&1 || status=1; \
+	cat runs/leakage/summary.log; \
+	cp build/records/leakage/summary/*.csv runs/leakage/ || status=1; \
+	exit $$status
+
+records-temperature:
+	@status=0; \
+	$(call record_run,temperature,$(TEMPERATURE_CALL)); \
+	exit $$status
+
 layout:
 	PYTHONPYCACHEPREFIX=build/layout/pycache klayout -b -zz -r layout/core.py
 
@@ -94,10 +183,12 @@ signoff:
 	done; \
 	exit $$status
 
-# the README's results table from the last signoff run of the whole amplifier; RUN names that run
+# the results tables of the README and the datasheet from the last signoff run of the whole amplifier;
+# RUN names that run
 RUN ?= make test
 results:
 	$(PYTHON) -m measure.results README.md build/signoff/laggyrofront signoff/laggyrofront.toml "$(RUN)"
+	$(PYTHON) -m measure.results doc/datasheet.rst build/signoff/laggyrofront signoff/laggyrofront.toml "$(RUN)"
 
 pending:
 	@echo "open items (signoff/pending):"

@@ -16,9 +16,11 @@ xreplica rp rn drive sensor qcor=20f qquad=0
 vshortp rp 0 0
 vshortn rn 0 0
 
-* spare array: c_fb at this corner
-xspare cap 0 cap 0 0 cfb_array
+* spare array: c_fb at this corner, from the current through the output plates, so that the
+* electrodes' own capacitance to vss is not counted as feedback
+xspare cap hold cap hold 0 cfb_array
 vcap cap 0 dc 0 ac 1
+vhold hold 0 dc 0
 
 .include benches/seed.spice
 .include benches/seedrun.spice
@@ -35,7 +37,7 @@ ac dec 20 1u 10meg
 let omega = 2*pi*frequency
 let vd = v(outp)-v(outn)
 let qdm = (i(vshortp)-i(vshortn))/j(omega)
-let cfb = -i(vcap)/(2*j(omega))
+let cfb = i(vhold)/(2*j(omega))
 wrdata gain.txt vd qdm cfb
 
 * the ac analysis solved its own operating point; solved again from there, it must be the

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reading and hand calculation, each finding with a
 failing case whose numbers were recomputed, and the revised DC feedback was reviewed again in the
 same way. A review of the first whole circuit, run as a user would run the IP, added the findings
-R1 to R5, and the records of the crossings and of the mismatch runs added R6. The table keeps every
+R1 to R5, the records of the crossings and of the mismatch runs added R6, and the model bench and
+the records of the range and of an overload added R7 and R8. The table keeps every
 finding with the test or run that covers it in this project. Figures come from the sign-off run of
 ``signoff/laggyrofront.toml`` made by ``make test``, with the input pair and the feedback array
 simulated from their extracted layouts, except where another run is named.
@@ -24,8 +25,9 @@ simulated from their extracted layouts, except where another run is named.
        misses the amplifier-only noise by 3.4 to 3.9 dB.
      - breaks model_noise
      - The model writes the voltage-noise term with the node's whole admittance. Budgets use 4.4 pF.
-     - Not covered yet. The model, its unit test (the capacitor sum once R0 is removed) and the
-       model_noise row come with the model, which is listed as open.
+     - The model_noise row at every corner, the worse of the total and the amplifier-only comparison
+       (``python3 -m model.bench``, the model bench of ``signoff/laggyrofront.toml``), and the unit
+       test ``test_voltage_term_is_the_capacitor_sum_without_r0`` in tests/test_model.py.
    * - DR2
      - A transient that divides by a nominal 1 pF reads 9 to 11 % of gain error at the slow and fast
        corners, because cap_cmim moves by 10 % with the passives' corner.
@@ -87,8 +89,8 @@ simulated from their extracted layouts, except where another run is named.
    * - DR10
      - The element carries at most I_F, so lifting the inputs 0.5 V after power-up takes 0.24 to 3.6 s.
      - inputs off their DC for seconds
-     - A settle timer (417 pA into 0.6 pF and an NMOS comparator) holds every gate at VSS for 0.45 to
-       1.4 ms after the reference starts, then releases them.
+     - A settle timer (417 pA into 0.6 pF and an NMOS comparator) holds every gate at VSS until 0.44 to
+       1.37 ms after the supply ramp starts (``make records-powerup``), then releases them.
      - The input_settle row (either input within 10 mV of its final dc from 2 ms after the ramp to the
        end of the run) and the release_offset row (the differential output's step at the release, at
        most 1 mV), both printed by the startup bench at every corner.
@@ -111,7 +113,8 @@ simulated from their extracted layouts, except where another run is named.
        100 times over at 100 times the current. The cell's devices are 1u/2u and the shifters' sinks
        1u/25u for matching.
      - The fb_window row at every corner, and the gain bench's 30 mismatch samples at ss_cold and ff_hot
-       recorded in the Mismatch records page.
+       recorded in the Mismatch records page. The stated input leakage limit comes from ``make
+       records-leakage``: 2 pA into both electrodes at ss_cold, 2.5 to 3 pA at the other corners.
    * - DR13
      - A 50 mV saturation margin at the operating point does not cover the signal. The tail cascode
        loses 75 mV and the output cascodes 0.12 V at each peak.
@@ -169,8 +172,24 @@ simulated from their extracted layouts, except where another run is named.
        43.7 % of gain error.
      - figures not the circuit's
      - Every ac and noise bench solves the operating point again after each small-signal analysis,
-       from that analysis's own solution, and the state check judges it too. Whether an overload can
-       carry the running circuit into that state has not been run (design failures page, "Second
-       operating point with the inputs near ground").
+       from that analysis's own solution, and the state check judges it too.
      - tests/test_state.py (the second state fails the check), the state files of every ac and noise
-       bench, and the Mismatch records page.
+       bench, and the Mismatch records page. ``make records-overload``, whose runs check their end
+       state, shows that an overload to twice the range does not reach this state at any corner (R7).
+   * - R7
+     - Under a rising charge the output-side gate shifter of each pseudo-resistor runs out of headroom
+       once an output swings 0.80 V a side at 3.0 V (0.99 V at tt). The element then conducts far
+       beyond its forward current and pumps the inputs up. After a burst of twice the 1 % range the
+       inputs sit 0.9 to 1.4 V high and return at 0.85 to 4.4 mV/ms, so the recovery takes over a second.
+     - slow recovery from an overload
+     - None in this design. The datasheet rates the range by the drift onset, six times the full
+       signal, and states the recovery. Re-entering the settle mode on an overload is left for a later
+       change with its own review (design failures page, "Inputs pumped up by an overload").
+     - ``make records-range`` and ``make records-overload``, recorded in runs/range and runs/overload.
+   * - R8
+     - The model bench found that the spare array's C_FB counted each electrode plate's 10 fF to VSS,
+       so the gain row read 0.6 points high.
+     - figures not the circuit's
+     - C_FB is read from the current through the spare array's output plates.
+     - The gain and tran benches, and the model bench, which prints the transistors' gain error beside
+       the model's at every corner.

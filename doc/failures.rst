@@ -51,8 +51,8 @@ start-up junctions' knee and zero. The output common mode and the reference sett
 regardless, and the PMOS input pair keeps working at the lower input level. The charge gain is wrong
 while the stall lasts.
 
-Fix: the bias-controlled pseudo-resistor and its settle mode. The settle timer holds the gates low for
-0.45 to 1.4 ms after the reference starts, so the inputs follow the outputs through a few hundred
+Fix: the bias-controlled pseudo-resistor and its settle mode. The settle timer holds the gates low until
+0.44 to 1.37 ms after the supply ramp starts (``make records-powerup``), so the inputs follow the outputs through a few hundred
 kilohms, and the startup bench reads the inputs within 4.2 mV of their final dc from 2 ms on at every
 corner.
 
@@ -247,7 +247,59 @@ current, and the inputs rest where junction leakage balances. Fix, in the benche
 the operating point again after every ac or noise analysis, from that analysis's own solution, and the
 state check judges it as it judges the first, so a run in the second state fails instead of printing a
 figure. With the 40u CMFB pair the same sample converges to the intended state, with 103 dB of cmrr,
-0.79 % of gain error and a pole of 18.8 Hz (``make records-mismatch``); the check stays. Not
-fixed in the circuit: whether an overload after the release can carry the inputs into that state, and
-how the settle mode would bring them back, has not been run.
+0.79 % of gain error and a pole of 18.8 Hz (``make records-mismatch``); the check stays. The
+overload record (``make records-overload``) does not end in this state at any corner. It ends in
+another one, described under "Inputs pumped up by an overload".
 
+
+Feedback capacitance read with the electrode's own capacitance
+--------------------------------------------------------------
+
+The gain and tran benches divided by a C_FB measured on a spare cfb_array from the current into its
+electrodes. That current also charges each electrode's top plate and wiring against VSS, about 10 fF
+a side in the extraction, so C_FB read 1.0173 pF at tt where the plates couple 1.0074 pF, and the gain
+error read 0.73 % where the charge gain is within 0.13 % of 1/C_FB. The model bench showed it: the
+feedback array alone gave 1.0074 pF, and the model's gain error could not be squared with the bench's.
+Fix: the spare array's output plates are held by a 0 V source, and C_FB is read from the current
+through it. At tt the gain row then reads 0.133 % and function_tt 0.135 % (``signoff sim
+signoff/laggyrofront.toml gain tran --corner tt``). Records of the gain made before this change (the
+crossings and the gain mismatch samples) were run again with it.
+
+Input capacitance of the OTA taken in open loop
+-----------------------------------------------
+
+The model bench's first cut measured the OTA alone with its outputs free. The open loop's output swing
+reaches the input pair through the output conductance of the NMOS cascodes, so the input read 1.64 pF a
+side instead of 1.07 pF, and the short-circuit current noise of one input carried the common-mode
+noise of the tail. The model then put the amplifier-only charge noise 7.0 dB above the transistors at
+tt (0.085 against 0.038 aC/rtHz). Fix: the OTA alone is measured with its outputs held at their
+operating point, e_n from the differential output current, and i_n from the difference of the two
+inputs' short-circuit currents. The model then agrees within 0.09 dB at every corner (``signoff sim
+signoff/laggyrofront.toml model``).
+
+Output range held by the pseudo-resistor's gate shifter
+-------------------------------------------------------
+
+Under a rising Coriolis charge the inputs' DC starts to drift, by 1 mV/ms, once an output swings 0.80 V
+a side at ss_cold and ss_hot (3.0 V), 0.99 V at tt and 1.14 V at ff_hot (``make records-range``).
+Above that the inputs run away before the gain has compressed by 1 %, so at tt and ss_cold the 1 %
+point (1.23 and 1.03 V a side) is a figure of the staircase's dwell, not a settled range. A copy of the
+range deck that saves the shifter's nodes shows the likely cause at tt: with the output at 2.60 V the
+output-side follower sits 36 mV below VDD, its current source leaves saturation, and the gate lags its
+terminal by 0.47 V instead of 0.28 V. The output-side device then conducts far beyond its forward
+current on every high peak and pumps charge onto the input. This is likely, not proven, and the
+junction of the middle node to the input device's well was not ruled out. Not fixed: the datasheet
+rates the range a side by the drift onset, which is more than six times the full signal's 0.12 V.
+
+Inputs pumped up by an overload
+-------------------------------
+
+A burst of twice the 1 % range (2.2 to 2.5 pC an electrode for five periods) lifts both inputs by 0.9 to
+1.4 V within two periods, by the mechanism above. Afterwards they return only at the bounded element's
+rate: 2.9 to 4.4 mV/ms at the end of the 4.7 ms record at every corner, with the inputs near 2.1 to 2.8 V,
+the outputs hundreds of millivolts apart and the charge gain 14 % low at tt (``make records-overload``).
+A run of 60 ms at ss_cold (``signoff sim signoff/records/overload.toml overload --corner
+ss_cold_burst --at after=1900 --at maxstep=0.75u``) still had the inputs 0.72 V high at its end and
+falling at 0.85 mV/ms, so the return takes well over a second (an extrapolation, not a run). Not fixed: re-entering the settle mode when the
+inputs leave the output common mode would bound the recovery, and is left for a later change with its
+own review. The datasheet states the recovery as it stands.

@@ -47,18 +47,24 @@ def command_of(folder):
     return " ".join(words), words[2], benches
 
 
-def config_rows(path):
-    # rows of a configuration and of every file that it includes, by the text that signoff prints
-    rows = {}
+def config_files(path):
+    # a configuration and every file that it includes, each parsed
     pending = [Path(path)]
     while pending:
-        current = pending.pop()
+        current = pending.pop(0)
         try:
             data = tomllib.loads(read_text(current))
         except tomllib.TOMLDecodeError as error:
             raise MeasureError(f"cannot parse {current}: {error}") from None
         include = data.get("include", [])
         pending += [Path(item) for item in ([include] if isinstance(include, str) else include)]
+        yield data
+
+
+def config_rows(path):
+    # rows of a configuration and of every file that it includes, by the text that signoff prints
+    rows = {}
+    for data in config_files(path):
         for row in data.get("spec", []):
             rows[row.get("about", row["name"])] = row
     return rows

@@ -74,13 +74,18 @@ def input_settling(time, inputs, finals, start):
     return max(np.max(np.abs(values[after] - final)) for values, final in zip(inputs, finals))
 
 
-def release_step(time, settle, vd, lead=RELEASE_LEAD):
-    # the differential output just before the settle release against the end of the run
+def release_time(time, settle):
+    # the first sample after the peak at which settle is below half of it
     peak = int(np.argmax(settle))
     fallen = np.flatnonzero(settle[peak:] < settle[peak] / 2)
     if settle[peak] <= 0 or fallen.size == 0:
         raise MeasureError("settle never rises and falls again, so the release is not in the run")
-    release = time[peak + fallen[0]]
+    return time[peak + fallen[0]]
+
+
+def release_step(time, settle, vd, lead=RELEASE_LEAD):
+    # the differential output just before the settle release against the end of the run
+    release = release_time(time, settle)
     if release - lead < time[0] or time[-1] - release < 2 * lead:
         raise MeasureError(f"the release at {release * 1e3:.4g} ms is too near an end of the run")
     return abs(vd[-1] - np.interp(release - lead, time, vd))

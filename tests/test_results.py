@@ -1,7 +1,7 @@
 import pytest
 
 from measure import MeasureError
-from measure.results import BEGIN, END, main
+from measure.results import BEGIN, END, RST_BEGIN, RST_END, main
 
 LIMITS = """
 [[spec]]
@@ -13,7 +13,7 @@ min = 55
 
 [[spec]]
 name = "model_noise"
-figure = "model.err_db"
+figure = "model.noise_err_db"
 max = 1.5
 unit = "dB"
 about = "Model charge noise against .noise"
@@ -78,3 +78,30 @@ def test_a_missing_summary_fails(tmp_path):
     (run / "spec" / "table.md").unlink()
     with pytest.raises(MeasureError, match="cannot read"):
         main([str(readme), str(run), str(config), ".ci/run"])
+
+
+def test_model_row_names_its_view(tmp_path):
+    summary = SUMMARY.replace("| at most 1.5 |  | dB |  |  |  | not measured |", "| at most 1.5 | 0.0837 | dB | ff_hot | 0.0077 | 0.0837 | met on the schematic |")
+    readme, run, config = setup(tmp_path, summary=summary)
+    main([str(readme), str(run), str(config), ".ci/run"])
+    assert "| model_noise | at most 1.5 dB | 0.0837 dB | ff_hot | 0.0077 to 0.0837 | model against the schematic, extracted ota_pair | met on the schematic |" in readme.read_text()
+
+
+def test_rst_file_gets_a_list_table(tmp_path):
+    readme, run, config = setup(tmp_path)
+    datasheet = tmp_path / "datasheet.rst"
+    datasheet.write_text(f"Results\n=======\n\n{RST_BEGIN}\nold\n{RST_END}\n\nAfter\n")
+    main([str(datasheet), str(run), str(config), ".ci/run"])
+    text = datasheet.read_text()
+    assert "\nold\n" not in text
+    assert "   * - pm_dm\n     - at least 55 deg\n     - 83.347 deg\n     - ss_cold\n" in text
+    assert text.index(RST_BEGIN) < text.index(".. list-table::") < text.index(RST_END)
+    assert text.endswith(RST_END + "\n\nAfter\n")
+
+
+def test_rst_file_needs_rst_markers(tmp_path):
+    readme, run, config = setup(tmp_path)
+    datasheet = tmp_path / "datasheet.rst"
+    datasheet.write_text(f"{BEGIN}\n{END}\n")
+    with pytest.raises(MeasureError, match="markers"):
+        main([str(datasheet), str(run), str(config), ".ci/run"])

@@ -10,7 +10,7 @@ process and temperature.
 
 The DC feedback is a pseudo-resistor on each side whose resistance is bounded: a replica loop sets
 its gates so that each cell is 4 to 40 Gohm at every corner, which puts the feedback pole between 4
-and 40 Hz. At power-up a settle timer holds the pseudo-resistors low for 0.45 to 1.4 ms, so the
+and 40 Hz. At power-up a settle timer holds the pseudo-resistors low for 0.44 to 1.37 ms, so the
 inputs follow the outputs quickly, and then releases them.
 
 ```
@@ -68,15 +68,32 @@ Made by `.ci/run on a clean clone of main at 2022461, 2026-12-24` from `build/si
 | dc_shift | at most 10 mV | 8.279 mV | ss_cold | 7.6226 to 8.279 | schematic, extracted ota_pair and cfb_array | met on the schematic |
 <!-- end of results table -->
 
-The verdict of that run: laggyrofront SIGNOFF OPEN (17 of 18 rows met, the planted start-up fault
-caught; model_noise has no figure yet), ota_pair SIGNOFF PASS (area 2505.6 um²), cfb_array SIGNOFF
-PASS (area 7501.6 um²). Only SIGNOFF PASS is signed off, so the amplifier is not. The open items are
-in `signoff/pending`, which CI prints.
+The verdict of that run: VERDICT_PLACEHOLDER
 
-Records outside CI, each page naming its command: `doc/crossings.rst` (12 of 12 crossings met),
-`doc/mismatch.rst` (cmrr worst 68.7 dB at ss_hot sample 13; ff_hot sample 14 finds no operating point
-and is an open item), `doc/sideband.rst` (supply tone under the full signal) and
-`doc/operating_point.rst` (every device at seven corner and supply combinations).
+The IP has no logic: no digital input, register or clock. It therefore has no logic testbench, no
+synthesis or OpenROAD flow and no logic fault, and the specification's logic rows do not apply.
+
+The model (`model/`) predicts the charge noise and the gain error from block simulations at the same
+corner, and its bench is the model_noise row (the datasheet, "Noise model"). Records outside CI,
+each naming its command:
+
+| Record | Made by | Where |
+|---|---|---|
+| charge noise from 0.8 to 100 kHz, model beside transistors, every corner | `make records-noise` | runs/noise |
+| output range a side to 1 % compression, and where the inputs start to drift | `make records-range` | runs/range |
+| recovery after an overload to twice that range | `make records-overload` | runs/overload |
+| input DC settling after power-up, every corner | `make records-powerup` | runs/powerup |
+| largest input leakage that the DC feedback tolerates | `make records-leakage` | runs/leakage |
+| gain error and feedback pole over temperature | `make records-temperature` | runs/temperature |
+| each block's shortest benches at the crossings of the ranges | `make crossings` | doc/crossings.rst |
+| cmrr, psrr and gain mismatch samples beyond tt | `make records-mismatch` | doc/mismatch.rst |
+| a supply tone under the full signal | `make records-sideband` | doc/sideband.rst |
+| operating point of every device | `make op` | doc/operating_point.rst |
+
+`make records` runs the first six. The overload record fails at every corner: after the burst the
+inputs sit 0.9 to 1.4 V high and take more than a second to return (design failures page, "Inputs
+pumped up by an overload"). ff_hot mismatch sample 14 finds no operating point and is an open item.
+The datasheet, `doc/datasheet.rst`, gives the figures of every record with its plots.
 
 ## Blocks
 
@@ -102,10 +119,11 @@ feedthrough to a 2 V drive, and Coriolis and quadrature charge) in `benches/sens
 that needs an operating point first powers the amplifier up in a transient and seeds the point from
 it (`benches/seed.spice`, `benches/seedsteps.spice`), and its post fails the run when the point, or
 the point that an ac or noise analysis solved again, is not the intended state. The Python in
-`measure/` reads the decks' data and prints each figure, with its unit tests in `tests/`. Under
-`doc/` are the design review with the test or run that covers each finding, the design failures,
-the operating point of every device, and the records of the crossings, mismatch and supply-tone
-runs.
+`measure/` reads the decks' data and prints each figure, with its unit tests in `tests/`. `model/`
+holds the noise and gain model, its command bench and the block decks that the bench runs. Under
+`doc/` are the datasheet with its plots, the design review with the test or run that covers each
+finding, the design failures, the operating point of every device, and the records of the
+crossings, mismatch and supply-tone runs.
 
 ## Use
 
@@ -118,8 +136,11 @@ runs.
     make crossings         # each block's shortest benches at the crossings of the ranges, doc/crossings.rst
     make records-mismatch  # cmrr, psrr and gain mismatch samples beyond tt, doc/mismatch.rst
     make records-sideband  # a supply tone under the full signal, doc/sideband.rst
+    make records           # the six records of runs/, each with its command
+    make figures           # the datasheet's plots, from the last signoff run and runs/noise
 
-The last four are records outside CI; each page is generated by its target and names its runs.
+The records and figures are made outside CI; each page or folder is written by its target and
+names its runs.
 
 ## Tools
 
@@ -129,4 +150,5 @@ failure is on the open list, `signoff/pending`, which is the state of the projec
 simulations run in ngspice 45 on the IHP SG13G2 models under `$PDK_ROOT`. KLayout draws the core
 cells (its Python module, the `klayout` package from PyPI, runs the rule checks of `make rules`), and
 signoff extracts them with Magic and compares them with Netgen. `.ci/run` installs make and a Python
-virtual environment with NumPy, pytest and klayout, and runs `make test`.
+virtual environment with NumPy, pytest, klayout and matplotlib (for `make figures`), and runs `make
+test`.

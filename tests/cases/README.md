@@ -5,3 +5,5 @@ ngspice decks beside them (`ngspice -b loop_ngspice.cir`, `ngspice -b tran_ngspi
 whose return ratio is known, and a charge amplifier stand-in with a gain of 1.03. The other files are
 short hand-edited wrdata tables: `ac_complex.txt` (complex columns), `gain_nan.txt` (a NaN field) and
 `tran_truncated.txt` (a run shorter than the Fourier window).
+`noise/` holds a made-up CSV for each corner in the format of the noise record, read by the tests of
+`measure.plots`: a 1/f rise, a bump near the carrier and a model a few percent above the transistors.
