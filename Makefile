@@ -116,10 +116,8 @@ endef
 
 .PHONY: records $(RECORDS:%=records-%)
 
-records:
-	@status=0; \
-	for record in $(RECORDS); do $(MAKE) --no-print-directory records-$$record || status=1; done; \
-	exit $$status
+# make -k -j 3 records runs three at a time and goes on past the ones that fail
+records: $(RECORDS:%=records-%)
 
 # the datasheet's plot reads runs/noise/CORNER.csv
 records-noise:

@@ -247,7 +247,8 @@ current, and the inputs rest where junction leakage balances. Fix, in the benche
 the operating point again after every ac or noise analysis, from that analysis's own solution, and the
 state check judges it as it judges the first, so a run in the second state fails instead of printing a
 figure. With the 40u CMFB pair the same sample converges to the intended state, with 103 dB of cmrr,
-0.79 % of gain error and a pole of 18.8 Hz (``make records-mismatch``); the check stays. The
+0.79 % of gain error (against the C_FB reference of that time, see "Feedback capacitance read with the
+electrode's own capacitance") and a pole of 18.8 Hz (``make records-mismatch``); the check stays. The
 overload record (``make records-overload``) does not end in this state at any corner. It ends in
 another one, described under "Inputs pumped up by an overload".
 
