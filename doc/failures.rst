@@ -304,3 +304,16 @@ ss_cold_burst --at after=1900 --at maxstep=0.75u``) still had the inputs 0.72 V 
 falling at 0.85 mV/ms, so the return takes well over a second (an extrapolation, not a run). Not fixed: re-entering the settle mode when the
 inputs leave the output common mode would bound the recovery, and is left for a later change with its
 own review. The datasheet states the recovery as it stands.
+
+Model gain error without the array's cross coupling
+---------------------------------------------------
+
+The model's first gain error sat 0.21 to 0.26 points above the transistors' at every corner (0.365
+against 0.133 % at tt). In common centroid each electrode's top plates lie beside the other side's
+bottom plates, which couple 0.585 fF to the other output at tt. In the differential mode that output
+moves in antiphase, so the coupling subtracts from the feedback capacitance, while the spare array of
+the benches, driven alike on both electrodes, adds it to C_FB. Fix: the feedback array's block run
+also reads the current into the other side's output plate, and the model's gain takes the coupling
+both ways. The two gain errors then agree within 0.001 points at tt (0.1335 against 0.1327 %,
+``signoff sim signoff/laggyrofront.toml model --corner tt``).
+

@@ -143,7 +143,7 @@ def feedback_blocks(folder, frequency):
     columns = ["frequency"] + [
         f"{kind}_{side}"
         for side in ("p", "n")
-        for kind in ("rfb_transfer", "rfb_electrode", "array_transfer", "array_electrode")
+        for kind in ("rfb_transfer", "rfb_electrode", "array_transfer", "array_cross", "array_electrode")
     ]
     data = read(folder / "feedback.txt", columns)
     same_frequencies(frequency, frequencies_of(data), "the feedback blocks")
@@ -159,6 +159,8 @@ def feedback_blocks(folder, frequency):
         blocks[f"c_rfb_{electrode}"] = transfer.imag / omega
         blocks[f"c_rfb_ground_{electrode}"] = (data[f"rfb_electrode_{side}"] - transfer).imag / omega
         blocks[f"c_fb_{electrode}"] = array.imag / omega
+        blocks[f"c_cross_{electrode}"] = data[f"array_cross_{side}"].imag / omega
+        # the plates' capacitance to vss and to the other side, all of which loads the node
         blocks[f"c_array_ground_{electrode}"] = (data[f"array_electrode_{side}"] - array).imag / omega
     return blocks
 
@@ -184,6 +186,7 @@ def side_blocks(index, electrode, ota, feedback, wire, loop):
         c_fb=float(feedback[f"c_fb_{electrode}"][index]),
         r_fb=float(feedback[f"r_fb_{electrode}"][index]),
         c_rfb=float(feedback[f"c_rfb_{electrode}"][index]),
+        c_cross=float(feedback[f"c_cross_{electrode}"][index]),
         loop_gain=complex(loop[index]),
     )
 

@@ -29,8 +29,9 @@ class Blocks:
     """Block results at one corner and frequency, a side.
 
     e_n is the ota's differential input voltage noise, so each side carries e_n/sqrt(2). c_in holds
-    every on-chip capacitance at the electrode besides c_fb: the ota's input, the array's plate to
-    vss, the pseudo-resistor's own and the wire load.
+    every on-chip capacitance at the electrode besides c_fb: the ota's input, the array's plates to
+    vss and to the other output, the pseudo-resistor's own and the wire load. c_cross is the part of
+    it that couples the electrode to the other side's output, which moves in antiphase.
     """
 
     e_n: float
@@ -39,6 +40,7 @@ class Blocks:
     c_fb: float
     r_fb: float
     c_rfb: float = 0.0
+    c_cross: float = 0.0
     loop_gain: complex = complex(math.inf)
 
 
@@ -84,11 +86,12 @@ def differential_noise(omega, temperature_c, sensor, positive, negative, sensor_
 
 
 def charge_gain(omega, blocks):
-    """Closed-loop gain from differential charge to differential output, in units of 1/c_fb."""
-    feedback = 1j * omega * (blocks.c_fb + blocks.c_rfb) + 1 / blocks.r_fb
+    """Closed-loop gain from differential charge to differential output, against C_FB as the benches
+    measure it: a spare array's electrodes driven alike, so both output plates count."""
+    feedback = 1j * omega * (blocks.c_fb - blocks.c_cross + blocks.c_rfb) + 1 / blocks.r_fb
     loop = blocks.loop_gain
     closed = 1.0 if math.isinf(abs(loop)) else loop / (1 + loop)
-    return 1j * omega * blocks.c_fb / feedback * closed
+    return 1j * omega * (blocks.c_fb + blocks.c_cross) / feedback * closed
 
 
 def gain_error_pct(omega, blocks):

@@ -55,6 +55,7 @@ ac @SWEEP@
 let rfb_transfer_p = i(vop)
 let rfb_electrode_p = -i(vsp)
 let array_transfer_p = i(vaop)
+let array_cross_p = i(vaon)
 let array_electrode_p = -i(vap)
 
 * sn side driven
@@ -66,12 +67,14 @@ ac @SWEEP@
 let rfb_transfer_n = i(von)
 let rfb_electrode_n = -i(vsn)
 let array_transfer_n = i(vaon)
+let array_cross_n = i(vaop)
 let array_electrode_n = -i(van)
 let rfb_transfer_p = ac1.rfb_transfer_p
 let rfb_electrode_p = ac1.rfb_electrode_p
 let array_transfer_p = ac1.array_transfer_p
 let array_electrode_p = ac1.array_electrode_p
-wrdata feedback.txt rfb_transfer_p rfb_electrode_p array_transfer_p array_electrode_p rfb_transfer_n rfb_electrode_n array_transfer_n array_electrode_n
+let array_cross_p = ac1.array_cross_p
+wrdata feedback.txt rfb_transfer_p rfb_electrode_p array_transfer_p array_cross_p array_electrode_p rfb_transfer_n rfb_electrode_n array_transfer_n array_cross_n array_electrode_n
 op
 let settle = v(xdut.xamp.settle)
 let vres = v(vdd)-v(xdut.xamp.xref.ra)

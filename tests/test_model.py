@@ -85,6 +85,12 @@ def test_gain_error_from_loop_gain_and_shunt_capacitance():
     assert gain_error_pct(OMEGA, blocks(c_rfb=0.01e-12)) == pytest.approx(100 / 101, rel=1e-9)
 
 
+def test_gain_error_from_cross_coupling():
+    # the other output moves in antiphase, so 1 % of cross coupling takes 1 % off the feedback and the
+    # spare array's reading counts it with the feedback: 1.01/0.99
+    assert gain_error_pct(OMEGA, blocks(c_cross=0.01e-12)) == pytest.approx((1.01 / 0.99 - 1) * 100, rel=1e-9)
+
+
 def test_gain_error_from_feedback_pole():
     # a pole at 1/(2 pi r c) one tenth of the carrier: |1/(1 - 0.1j)| = 0.995037
     side = blocks(r_fb=10 / (OMEGA * 1e-12))
@@ -149,6 +155,7 @@ def feedback_table(folder, frequency, conductance_p, conductance_n):
         columns[f"rfb_transfer_{side}"] = transfer
         columns[f"rfb_electrode_{side}"] = transfer + 1j * omega * 0.5e-15
         columns[f"array_transfer_{side}"] = 1j * omega * fb
+        columns[f"array_cross_{side}"] = 1j * omega * fb / 1000
         columns[f"array_electrode_{side}"] = 1j * omega * (fb + 10e-15)
     write(folder / "feedback.txt", columns)
     for name in ("state_feedback.txt", "state_feedback_ac.txt"):
@@ -165,6 +172,8 @@ def test_feedback_blocks_keep_their_sides(tmp_path):
     assert found["c_fb_sn"] == pytest.approx([1.1e-12, 1.1e-12])
     assert found["c_rfb_ground_sp"] == pytest.approx([0.5e-15, 0.5e-15])
     assert found["c_array_ground_sn"] == pytest.approx([10e-15, 10e-15])
+    assert found["c_cross_sp"] == pytest.approx([1.0e-15, 1.0e-15])
+    assert found["c_cross_sn"] == pytest.approx([1.1e-15, 1.1e-15])
 
 
 def test_feedback_blocks_reject_a_backward_resistor(tmp_path):

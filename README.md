@@ -103,10 +103,11 @@ each naming its command:
 | a supply tone under the full signal | `make records-sideband` | doc/sideband.rst |
 | operating point of every device | `make op` | doc/operating_point.rst |
 
-`make -k -j 3 records` runs the first six, three at a time. The overload record fails at every corner: after the burst the
-inputs sit 0.9 to 1.4 V high and take more than a second to return (design failures page, "Inputs
-pumped up by an overload"). ff_hot mismatch sample 14 finds no operating point and is an open item.
-The datasheet, `doc/datasheet.rst`, gives the figures of every record with its plots.
+`make -k -j 3 records` runs the first six, three at a time. The overload record fails at every
+corner: after the burst the inputs sit 0.9 to 1.4 V high and take more than a second to return
+(design failures page, "Inputs pumped up by an overload"). ff_hot mismatch sample 14 finds no
+operating point and is an open item. The datasheet, `doc/datasheet.rst`, gives the figures of every
+record with its plots.
 
 ## Blocks
 
