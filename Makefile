@@ -83,8 +83,8 @@ figures: RUN = build/signoff/laggyrofront
 figures:
 	$(PYTHON) -m measure.plots --run $(RUN) --noise $(NOISE) --out doc
 
-# records outside CI: each writes its call, its printed output, its summary and its small tables into
-# runs/NAME, keeps them when a run fails, and then exits non-zero
+# records outside CI: each writes its call, its summary and its small tables into runs/NAME and its
+# printed output into build/records/NAME.log, keeps them when a run fails, and then exits non-zero
 RECORDS := noise range overload powerup leakage temperature
 RECORD_CORNERS := tt,ss_cold,ss_hot,ff_hot
 NOISE_CALL := signoff sim signoff/records/noise.toml model --corner $(RECORD_CORNERS) -j 2 --out build/records/noise
@@ -102,7 +102,7 @@ TEMPERATURE_CALL := signoff sim signoff/records/temperature.toml gain --corner t
 define record_run
 	rm -rf build/records/$(1) runs/$(1); mkdir -p build/records/$(1) runs/$(1); \
 	echo "$(2)" > runs/$(1)/command; echo "$(2)"; \
-	$(2) > runs/$(1)/signoff.log 2>&1 || status=1; \
+	$(2) > build/records/$(1).log 2>&1 || status=1; \
 	for file in table.md values.csv; do cp build/records/$(1)/spec/$$file runs/$(1)/ || status=1; done
 endef
 
@@ -152,8 +152,8 @@ records-leakage:
 	@status=0; \
 	$(call record_run,leakage,$(LEAKAGE_CALL)); \
 	$(PYTHON) -m measure.leakage --runs build/records/leakage/spec/leakage --into build/records/leakage/summary \
-		> runs/leakage/summary.log 2>&1 || status=1; \
-	cat runs/leakage/summary.log; \
+		> build/records/leakage.summary.log 2>&1 || status=1; \
+	cat build/records/leakage.summary.log; \
 	cp build/records/leakage/summary/*.csv runs/leakage/ || status=1; \
 	exit $$status
 

@@ -270,9 +270,10 @@ Input capacitance of the OTA taken in open loop
 -----------------------------------------------
 
 The model bench's first cut measured the OTA alone with its outputs free. The open loop's output swing
-reaches the input pair through the output conductance of the NMOS cascodes, so the input read 1.64 pF a
-side instead of 1.07 pF, and the short-circuit current noise of one input carried the common-mode
-noise of the tail. The model then put the amplifier-only charge noise 7.0 dB above the transistors at
+reaches the input pair, most likely through the output conductance of the NMOS cascodes, so the OTA's
+input read 1.61 pF a side instead of 1.07 pF with the outputs held. The short-circuit current noise of
+one input read 10.6 fA/rtHz, where the difference of both inputs with the outputs held reads 0.30 fA/rtHz
+a side, so most of it was common to both inputs. The model then put the amplifier-only charge noise 7.0 dB above the transistors at
 tt (0.085 against 0.038 aC/rtHz). Fix: the OTA alone is measured with its outputs held at their
 operating point, e_n from the differential output current, and i_n from the difference of the two
 inputs' short-circuit currents. The model then agrees within 0.09 dB at every corner (``signoff sim

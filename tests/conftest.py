@@ -29,3 +29,24 @@ def ngspice_case(tmp_path_factory):
         return made[name]
 
     return make
+
+
+def write_intended_state(folder):
+    # the files that measure.state.require reads, for a run at its intended operating point
+    (folder / "state.txt").write_text("sp = 1.485\nsn = 1.486\noutp = 1.485\noutn = 1.485\nvres = 0.043\nsettle = 0.001\n")
+    (folder / "run.log").write_text("No. of Data Rows : 1\n")
+
+
+@pytest.fixture
+def run_post(monkeypatch, capsys):
+    # a post's main in a run folder, as signoff calls it: its exit code and what it printed
+    def run(main, folder):
+        monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+        code = 0
+        try:
+            main([])
+        except SystemExit as exit:
+            code = exit.code
+        return code, capsys.readouterr()
+
+    return run

@@ -4,6 +4,7 @@ import pytest
 from measure.overload import main, recovery_time
 from measure.post import F0, OMEGA
 from measure.wrdata import write
+from tests.conftest import write_intended_state
 
 PERIOD = 1 / F0
 TIMING = {"carrier_hz": F0, "range_fc": 1200, "burst_period": 20, "burst_length": 5}
@@ -54,26 +55,19 @@ def expected_recovery(settle=100e-6, offset=0.02, amplitude_error=0.3):
 def deck_output(folder, data, timing=TIMING):
     write(folder / "overload.txt", data)
     (folder / "timing.txt").write_text("".join(f"{name} = {value}\n" for name, value in timing.items()))
-    (folder / "state.txt").write_text("sp = 1.485\nsn = 1.486\noutp = 1.485\noutn = 1.485\nvres = 0.043\nsettle = 0.001\n")
-    (folder / "run.log").write_text("No. of Data Rows : 1\n")
+    write_intended_state(folder)
 
 
-def run_main(folder, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    code = 0
-    try:
-        main([])
-    except SystemExit as exit:
-        code = exit.code
-    output = capsys.readouterr()
+def run_main(folder, run_post):
+    code, output = run_post(main, folder)
     figures = dict(line.split(" = ") for line in output.out.splitlines())
     return code, {name: float(value) for name, value in figures.items()}, output.err
 
 
 @pytest.mark.parametrize("settle", [60e-6, 150e-6])
-def test_recovery_of_a_known_return(tmp_path, monkeypatch, capsys, settle):
+def test_recovery_of_a_known_return(tmp_path, run_post, settle):
     deck_output(tmp_path, run_data(settle=settle))
-    code, figures, error = run_main(tmp_path, monkeypatch, capsys)
+    code, figures, error = run_main(tmp_path, run_post)
     assert code == 0, error
     assert figures["recovery_us"] == pytest.approx(expected_recovery(settle=settle) * 1e6, abs=0.1)
     assert figures["excursion_mv"] == pytest.approx(50, abs=0.5)
@@ -85,9 +79,9 @@ def test_recovery_of_a_known_return(tmp_path, monkeypatch, capsys, settle):
     assert table[0] == "time_us,amplitude_pct,sp_mv,sn_mv,outp_mv,outn_mv"
 
 
-def test_amplitude_alone_can_set_the_recovery(tmp_path, monkeypatch, capsys):
+def test_amplitude_alone_can_set_the_recovery(tmp_path, run_post):
     deck_output(tmp_path, run_data(offset=0, amplitude_error=3.0))
-    code, figures, error = run_main(tmp_path, monkeypatch, capsys)
+    code, figures, error = run_main(tmp_path, run_post)
     assert code == 0, error
     assert figures["recovery_us"] == pytest.approx(expected_recovery(offset=0, amplitude_error=3.0) * 1e6, abs=0.1)
 
@@ -100,11 +94,11 @@ def test_recovery_takes_the_last_bad_period():
     assert recovery_time([good] * 12, PERIOD) == 0
 
 
-def test_second_state_fails_with_its_figures(tmp_path, monkeypatch, capsys):
+def test_second_state_fails_with_its_figures(tmp_path, run_post):
     # the burst leaves both inputs near ground and the pair in triode
     end = {"sp": 0.083, "sn": 0.083, "outp": 1.6, "outn": 1.67, "tail": 0.82, "dp": 0.75, "dn": 0.75}
     deck_output(tmp_path, run_data(end=end))
-    code, figures, error = run_main(tmp_path, monkeypatch, capsys)
+    code, figures, error = run_main(tmp_path, run_post)
     assert code == 1
     assert figures["end_state"] == 0
     assert "second state" in error
@@ -113,17 +107,17 @@ def test_second_state_fails_with_its_figures(tmp_path, monkeypatch, capsys):
     assert "end_state,0" in summary and 'failure,"the run ends in the second state' in summary
 
 
-def test_inputs_pumped_high_are_a_wrong_state(tmp_path, monkeypatch, capsys):
+def test_inputs_pumped_high_are_a_wrong_state(tmp_path, run_post):
     deck_output(tmp_path, run_data(end={"sp": 2.1, "sn": 2.1}))
-    code, figures, error = run_main(tmp_path, monkeypatch, capsys)
+    code, figures, error = run_main(tmp_path, run_post)
     assert code == 1
     assert figures["end_state"] == 0
     assert "wrong state" in error
 
 
-def test_no_return_within_the_run_fails(tmp_path, monkeypatch, capsys):
+def test_no_return_within_the_run_fails(tmp_path, run_post):
     deck_output(tmp_path, run_data(settle=2e-3))
-    code, figures, error = run_main(tmp_path, monkeypatch, capsys)
+    code, figures, error = run_main(tmp_path, run_post)
     assert code == 1
     assert "not back within" in error
     assert "recovery_us" not in figures
@@ -134,7 +128,7 @@ def test_no_return_within_the_run_fails(tmp_path, monkeypatch, capsys):
 
 
 @pytest.mark.parametrize("damage", ["no timing", "no range", "wrong burst", "garbled", "no state"])
-def test_broken_inputs_fail(tmp_path, monkeypatch, capsys, damage):
+def test_broken_inputs_fail(tmp_path, run_post, damage):
     timing = TIMING | {"range_fc": 0} if damage == "no range" else TIMING | {"range_fc": 600} if damage == "wrong burst" else TIMING
     deck_output(tmp_path, run_data(), timing)
     if damage == "no timing":
@@ -143,7 +137,7 @@ def test_broken_inputs_fail(tmp_path, monkeypatch, capsys, damage):
         (tmp_path / "overload.txt").write_text((tmp_path / "overload.txt").read_text().replace("e-", "e*", 3))
     elif damage == "no state":
         (tmp_path / "state.txt").unlink()
-    code, figures, error = run_main(tmp_path, monkeypatch, capsys)
+    code, figures, error = run_main(tmp_path, run_post)
     assert code == 1
     assert figures == {}
     assert "measure.overload:" in error

@@ -5,6 +5,7 @@ from measure import MeasureError
 from measure.post import F0, OMEGA
 from measure.range import compression_point, held_point, interpolation_error, level_windows, levels, main
 from measure.wrdata import write
+from tests.conftest import write_intended_state
 
 PERIOD = 1 / F0
 GRID = {"carrier_hz": F0, "jump_period": 8, "step_periods": 6, "level_count": 30, "lead": 0.75}
@@ -105,27 +106,16 @@ def test_grid_without_room_fails():
 def deck_output(folder, data, grid=GRID):
     write(folder / "range.txt", {name: data[name] for name in ("time", "outp", "outn", "sp", "sn", "idm")})
     (folder / "grid.txt").write_text("".join(f"{name} = {value}\n" for name, value in grid.items()))
-    (folder / "state.txt").write_text("sp = 1.485\nsn = 1.486\noutp = 1.485\noutn = 1.485\nvres = 0.043\nsettle = 0.001\n")
-    (folder / "run.log").write_text("No. of Data Rows : 1\n")
-
-
-def run_main(folder, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    code = 0
-    try:
-        main([])
-    except SystemExit as exit:
-        code = exit.code
-    return code, capsys.readouterr()
+    write_intended_state(folder)
 
 
 def drifting(time, charge):
     return np.clip((charge - 700e-15) / 100e-15, 0, None) * time
 
 
-def test_entry_point_prints_and_writes_the_table(tmp_path, monkeypatch, capsys):
+def test_entry_point_prints_and_writes_the_table(tmp_path, run_post):
     deck_output(tmp_path, staircase(charges(), drift=drifting))
-    code, output = run_main(tmp_path, monkeypatch, capsys)
+    code, output = run_post(main, tmp_path)
     assert code == 0, output.err
     figures = dict(line.split(" = ") for line in output.out.splitlines())
     assert float(figures["range_fc"]) == pytest.approx(crossing() * 1e15, abs=2)
@@ -136,7 +126,7 @@ def test_entry_point_prints_and_writes_the_table(tmp_path, monkeypatch, capsys):
 
 
 @pytest.mark.parametrize("damage", ["no grid", "garbled", "short run", "wrong state"])
-def test_entry_point_failures(tmp_path, monkeypatch, capsys, damage):
+def test_entry_point_failures(tmp_path, run_post, damage):
     data = staircase(charges(), drift=drifting)
     deck_output(tmp_path, data)
     if damage == "no grid":
@@ -149,7 +139,7 @@ def test_entry_point_failures(tmp_path, monkeypatch, capsys, damage):
         deck_output(tmp_path, {name: values[: len(values) // 2] for name, values in data.items()})
     else:
         (tmp_path / "state.txt").write_text("sp = 0.08\nsn = 0.08\noutp = 1.6\noutn = 1.67\nvres = 0.043\nsettle = 0.001\n")
-    code, output = run_main(tmp_path, monkeypatch, capsys)
+    code, output = run_post(main, tmp_path)
     assert code == 1
     assert output.out == ""
     assert "measure.range:" in output.err

@@ -1,3 +1,4 @@
+* typed out by benches/records/sensor.py; edit that script, not this file
 .subckt sensor_records SP SN DRIVE qcor=20f qquad=100f qjump=0 qstep=0 first=1 dwell=1 qburst=0
 + burst_start=1 burst_periods=1 freq=31.830989k
 

@@ -83,6 +83,9 @@ switch in the product.
 | `tests/faults/fault_model.patch` | the division chain's last mirror gets ten units instead of one, so R_FB, a figure of the model, falls tenfold (11.5 to 1.16 Gohm at tt) | fb_window, at every corner (108 to 172 Hz) |
 | `tests/faults/fault_layout.patch` | in the drawn input pair, each side A unit drops its gate via on side B's gate line | the LVS of `signoff/ota_pair.toml` |
 
+The R_FB figures of the model fault come from the model bench at tt on a copy with the patch applied
+(`signoff sim signoff/laggyrofront.toml model --corner tt`), the pole figures from the faults check.
+
 The IP has no logic: no digital input, register or clock. It therefore has no logic testbench, no
 synthesis or OpenROAD flow and no logic fault, and the specification's logic rows do not apply.
 
