@@ -5,8 +5,8 @@
 
 XREF VDD VSS IREFO cgm_ref
 XBIAS VDD VSS IREFI VBP VCP VCN VBN bias
-XPRB VDD VSS IREFI VTUNE VFLOOR VPR SETTLE prbias
-XOTA VDD VSS VIP VIN VOP VON VBP VCP VCN VBN VCMC ota
+XPRB VDD VSS IREFI VTUNE VFLOOR VPR SETTLE VDD prbias
+XOTA VDD VSS VIP VIN VOP VON VBP VCP VCN VBN VCMC TAIL ota
 XCMFB VDD VSS OUTP OUTN VCMC VBP VCP cmfb
 
 * feedback

@@ -1,4 +1,4 @@
-.subckt prbias VDD VSS IREF VTUNE VFLOOR VPR SETTLE
+.subckt prbias VDD VSS IREF VTUNE VFLOOR VPR SETTLE RUN
 
 * ten microamps from the reference, a copy of the bias block's input diode
 XMN0 VPR IREF VSS VSS sg13_hv_nmos w=6u l=3u ng=1
@@ -47,6 +47,9 @@ XMLB VTUNE EA VSS VSS sg13_hv_nmos w=2u l=10u ng=1
 * 417 pA into 0.6 pF crosses the comparator's threshold after about 1 ms; settle stays high until then
 XMPT T PC VDD VDD sg13_hv_pmos w=1u l=5u ng=1
 XCT T VSS cap_cmim w=20u l=20u
-XMCMP SETTLE T VSS VSS sg13_hv_nmos w=1u l=1u ng=1
+XMCMP SETTLE T NRUN VSS sg13_hv_nmos w=1u l=1u ng=1
 XMUS SETTLE VPR VDD VDD sg13_hv_pmos w=1u l=5u ng=1
+
+* re-settle while run is low, whatever the timer
+XMRUN NRUN RUN VSS VSS sg13_hv_nmos w=1u l=1u ng=1
 .ends prbias
