@@ -8,7 +8,7 @@ laggyrofront common-mode loop gain
 XAMP VDD VSS SP SN OUTP OUTN SP SN VOP VON IREF IREF chargeamp
 .ends opened
 
-vdd vdd 0 dc {vdd} pwl(0 {flat*vdd} 10u {vdd})
+vdd vdd 0 dc {vdd}
 vdrive drive 0 dc 0
 xdut vdd 0 sp sn outp outn op on opened
 xsensor sp sn drive sensor qcor=0 qquad=0
@@ -19,9 +19,6 @@ vtp outp op dc 0 ac 0
 vtn outn on dc 0 ac 0
 itp 0 outp dc 0 ac 0
 itn 0 outn dc 0 ac 0
-
-.include benches/seed.spice
-.include benches/seedrun.spice
 
 .control
 set wr_singlescale
