@@ -1,11 +1,31 @@
-PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# the posts that signoff starts run as python3 -m measure.X, so the venv leads PATH in every recipe
+VENV := build/venv
+PACKAGES := $(VENV)/installed
+PYTHON := $(CURDIR)/$(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+# signoff falls back to the same kit; the layout script has no fallback of its own
+export PDK_ROOT ?= /opt/pdk
+
+# every configuration simulates the drawn cells from these
+GDS := build/gds/ota_pair.gds build/gds/cfb_array.gds
+SETUP := $(PACKAGES) $(GDS)
 
 .PHONY: all sim op test unit signoff pending clean layout plots rules crossings records-mismatch records-sideband results
 
 all: sim
 
-sim:
+$(PACKAGES): requirements.txt
+	rm -rf $(VENV)
+	/usr/bin/python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --no-cache-dir -r requirements.txt
+	touch $@
+
+$(GDS) &: layout/core.py
+	PYTHONPYCACHEPREFIX=build/layout/pycache klayout -b -zz -r layout/core.py
+
+sim: $(SETUP)
 	signoff sim signoff/laggyrofront.toml tran --corner tt
 
 # operating point of every device at the corners and at the crossings, into the operating point page
@@ -15,7 +35,7 @@ OP_RUNS := tt=build/op/corners/spec/op/tt ss_cold=build/op/corners/spec/op/ss_co
 	ss_hot@3.6V=build/op/ss_3v6/spec/op/ss_hot_vdd_3.6 ff_hot@3.0V=build/op/ff_3v0/spec/op/ff_hot_vdd_3.0 \
 	ff_hot@-40C=build/op/ff_cold/spec/op/ff_hot_temp_-40.0 tt@3.0V=build/op/tt_3v0/spec/op/tt_vdd_3.0
 
-op:
+op: $(SETUP)
 	@status=0; \
 	rm -rf build/op; \
 	$(OP) --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out build/op/corners || status=1; \
@@ -34,7 +54,7 @@ CROSSING_RUNS := ss_cold:ss_cold: ff_hot_3.0V:ff_hot:vdd=3.0 ff_hot_-40C:ff_hot:
 	ff_wcs_hot_3.0V:ff_wcs_hot:vdd=3.0 ff_wcs_cold:ff_wcs_cold: ff_wcs_cold_3.0V:ff_wcs_cold:vdd=3.0
 run_names = $(foreach run,$(1),$(firstword $(subst :, ,$(run)))=$(2)/$(firstword $(subst :, ,$(run))))
 
-crossings:
+crossings: $(SETUP)
 	@status=0; \
 	rm -rf build/crossings; mkdir -p build/crossings; \
 	for run in $(CROSSING_RUNS); do \
@@ -51,7 +71,7 @@ MISMATCH_SUPPLY := signoff sim signoff/laggyrofront.toml cmrr psrr --samples 30 
 MISMATCH_GAIN := signoff sim signoff/records/mismatch.toml gain --samples 30 -j 3
 MISMATCH_RUNS := supply_ss_hot:ss_hot supply_ff_hot:ff_hot gain_ss_cold:ss_cold gain_ff_hot:ff_hot
 
-records-mismatch:
+records-mismatch: $(SETUP)
 	@status=0; \
 	rm -rf build/mismatch; mkdir -p build/mismatch; \
 	for run in $(MISMATCH_RUNS); do \
@@ -67,7 +87,7 @@ records-mismatch:
 
 SIDEBAND_CALL := signoff sim signoff/records/sideband.toml sideband --corner tt,ss_hot,ff_hot -j 3 --out build/sideband/corners
 
-records-sideband:
+records-sideband: $(SETUP)
 	@status=0; \
 	rm -rf build/sideband; mkdir -p build/sideband; \
 	echo "$(SIDEBAND_CALL)"; echo "$(SIDEBAND_CALL)" > build/sideband/corners.command; \
@@ -80,7 +100,7 @@ NOISE ?= runs/noise
 .PHONY: figures
 # set for this target alone, because results gives RUN another meaning and default
 figures: RUN = build/signoff/laggyrofront
-figures:
+figures: $(PACKAGES)
 	$(PYTHON) -m measure.plots --run $(RUN) --noise $(NOISE) --out doc
 
 # records outside CI: each writes its call, its summary and its small tables into runs/NAME and its
@@ -118,6 +138,8 @@ endef
 
 # make -k -j 3 records runs three at a time and goes on past the ones that fail
 records: $(RECORDS:%=records-%)
+
+$(RECORDS:%=records-%): $(SETUP)
 
 # the datasheet's plot reads runs/noise/CORNER.csv
 records-noise:
@@ -162,19 +184,18 @@ records-temperature:
 	$(call record_run,temperature,$(TEMPERATURE_CALL)); \
 	exit $$status
 
-layout:
-	PYTHONPYCACHEPREFIX=build/layout/pycache klayout -b -zz -r layout/core.py
+layout: $(GDS)
 
-plots: layout
+plots: $(GDS)
 	klayout -b -zz -r layout/plots.py
 
-rules: layout
-	$(PYTHON) layout/rules.py build/gds/ota_pair.gds build/gds/cfb_array.gds
+rules: $(SETUP)
+	$(PYTHON) layout/rules.py $(GDS)
 
-unit:
+unit: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: $(SETUP)
 	@status=0; \
 	for config in $(CONFIGS); do \
 		signoff run $$config || status=1; \
@@ -184,7 +205,7 @@ signoff:
 # the results tables of the README and the datasheet from the last signoff run of the whole amplifier;
 # RUN names that run
 RUN ?= make test
-results:
+results: $(PACKAGES)
 	$(PYTHON) -m measure.results README.md build/signoff/laggyrofront signoff/laggyrofront.toml "$(RUN)"
 	$(PYTHON) -m measure.results doc/datasheet.rst build/signoff/laggyrofront signoff/laggyrofront.toml "$(RUN)"
 
