@@ -103,8 +103,8 @@ figures: RUN = build/signoff/laggyrofront
 figures: $(PACKAGES)
 	$(PYTHON) -m measure.plots --run $(RUN) --noise $(NOISE) --out doc
 
-# records outside CI: each writes its call, its summary and its small tables into runs/NAME and its
-# printed output into build/records/NAME.log, keeps them when a run fails, and then exits non-zero
+# records outside CI: each writes its call, its values, its table and its small tables into runs/NAME
+# and its printed output into build/records/NAME.log, keeps them when a run fails, and then exits non-zero
 RECORDS := noise range overload powerup leakage temperature
 RECORD_CORNERS := tt,ss_cold,ss_hot,ff_hot
 NOISE_CALL := signoff sim signoff/records/noise.toml model --corner $(RECORD_CORNERS) -j 2 --out build/records/noise
@@ -123,7 +123,8 @@ define record_run
 	rm -rf build/records/$(1) runs/$(1); mkdir -p build/records/$(1) runs/$(1); \
 	echo "$(2)" > runs/$(1)/command; echo "$(2)"; \
 	$(2) > build/records/$(1).log 2>&1 || status=1; \
-	for file in table.md values.csv; do cp build/records/$(1)/spec/$$file runs/$(1)/ || status=1; done
+	cp build/records/$(1)/spec/values.csv runs/$(1)/ || status=1; \
+	$(PYTHON) -m measure.record_table runs/$(1) "make records-$(1)" --build build/records/$(1) || status=1
 endef
 
 # $(1) names the record and $(2) its bench; every table that a run wrote, as runs/NAME/RUN_FILE

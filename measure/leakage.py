@@ -2,6 +2,7 @@ import csv
 import os
 import re
 import sys
+from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
 from measure import MeasureError
@@ -178,6 +179,35 @@ def summarize(runs, into):
         print(line)
     if failures:
         raise MeasureError("; ".join(failures))
+
+
+def saved_runs(folder):
+    """Each run's figures and its reason if it failed, from the corner tables that summarize writes."""
+    signs = {word: sign for sign, word in POLARITIES.items()}
+    runs = {}
+    for path in sorted(Path(folder).glob("*.csv")):
+        with open(path, newline="") as handle:
+            reader = csv.DictReader(handle)
+            if reader.fieldnames != ["leak_pa", "polarity", *COLUMNS, "tolerated"]:
+                continue
+            for number, row in enumerate(reader, start=2):
+                try:
+                    # in decimal, so that 0.1 pA comes back as the 1e-13 of the run's folder name
+                    leak = float(Decimal(row["leak_pa"]) * Decimal("1e-12"))
+                except InvalidOperation:
+                    leak = None
+                if row["polarity"] not in signs or leak is None:
+                    raise MeasureError(f"{path} line {number} names no leakage and polarity")
+                changes = (("leak", leak), ("polarity", signs[row["polarity"]]))
+                try:
+                    figures = {name: float(row[name]) for name in COLUMNS[1:] if row[name]}
+                except ValueError:
+                    raise MeasureError(f"{path} line {number} has a figure that is not a number") from None
+                reason = None if row["state"] == "operating point" else row["state"]
+                runs[(path.stem, changes)] = (figures, reason)
+    if not runs:
+        raise MeasureError(f"{folder} holds no corner table of the leakage sweep")
+    return runs
 
 
 def main(argv=None):

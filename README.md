@@ -144,8 +144,16 @@ crossings, mismatch and supply-tone runs.
 
 ## Use
 
-    make test              # unit tests, layout rules, signoff run on every configuration in signoff/, then the open list
+On a fresh clone the first two commands are `make sim` and `make test`, and they do all the set-up
+themselves. Each first builds the Python virtual environment `build/venv` from `requirements.txt`
+and draws ota_pair and cfb_array into `build/gds/`, which every bench simulates from their
+extraction. `make sim` then runs the typical transient, and `make test` the tests and the sign-off.
+Every recipe puts `build/venv/bin` first on PATH, so the posts that signoff starts as
+`python3 -m measure.X` find NumPy. The machine must provide the tools named below and
+`/usr/bin/python3` with its venv module. `PDK_ROOT` names the kit and is `/opt/pdk` when unset.
+
     make sim               # the typical whole-circuit transient at tt, with its gain error and power
+    make test              # unit tests, layout rules, signoff run on every configuration in signoff/, then the open list
     make layout            # draw ota_pair and cfb_array into build/gds/
     make plots             # their layout plots, doc/ota_pair.png and doc/cfb_array.png
     make results           # the results table above, from the last signoff run (after make test)
@@ -157,7 +165,9 @@ crossings, mismatch and supply-tone runs.
     make figures           # the datasheet's plots, from the last signoff run and runs/noise
 
 The records and figures are made outside CI; each page or folder is written by its target and
-names its runs.
+names its runs. Each record's `runs/NAME/table.md` is written by `measure/record_table.py` from what
+the runs printed. It gives every figure of every run, per corner and per swept value, and the reason
+for each run that failed, since signoff's own table leaves a row unmeasured when any run of it fails.
 
 ## Tools
 
@@ -167,6 +177,6 @@ failure is on the open list, `signoff/pending`. Each configuration ends SIGNOFF 
 the results table. The
 simulations run in ngspice 45 on the IHP SG13G2 models under `$PDK_ROOT`. KLayout draws the core
 cells (its Python module, the `klayout` package from PyPI, runs the rule checks of `make rules`), and
-signoff extracts them with Magic and compares them with Netgen. `.ci/run` installs make and a Python
-virtual environment with NumPy, pytest, klayout, matplotlib and Pillow (for `make figures`), and runs
-`make test`.
+signoff extracts them with Magic and compares them with Netgen. `.ci/run` installs make and python3-venv
+and runs `make test`, which builds the virtual environment with NumPy, pytest, klayout, matplotlib
+and Pillow (for `make figures`).
