@@ -1,4 +1,5 @@
 import csv
+import math
 import os
 import re
 import sys
@@ -196,7 +197,7 @@ def saved_runs(folder):
                     leak = float(Decimal(row["leak_pa"]) * Decimal("1e-12"))
                 except InvalidOperation:
                     leak = None
-                if row["polarity"] not in signs or leak is None:
+                if row["polarity"] not in signs or leak is None or not math.isfinite(leak):
                     raise MeasureError(f"{path} line {number} names no leakage and polarity")
                 changes = (("leak", leak), ("polarity", signs[row["polarity"]]))
                 try:

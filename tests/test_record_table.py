@@ -1,5 +1,6 @@
 import pytest
 
+from measure import MeasureError
 from measure.leakage import COLUMNS, saved_runs
 from measure.record_table import folder_name, main
 
@@ -180,8 +181,9 @@ def test_missing_or_garbled_input_fails(tmp_path, capsys, spoil, words):
     assert words in capsys.readouterr().err
 
 
-def test_leakage_table_with_a_garbled_leakage_fails(tmp_path):
+@pytest.mark.parametrize("leak, polarity", [("some", "same"), ("nan", "same"), ("0.1", "both")])
+def test_leakage_table_with_a_garbled_run_fails(tmp_path, leak, polarity):
     header = ",".join(["leak_pa", "polarity", *COLUMNS, "tolerated"])
-    (tmp_path / "tt.csv").write_text(f"{header}\nsome,same,operating point,1,1,1,0,0.1,1,1,yes\n")
-    with pytest.raises(Exception, match="names no leakage"):
+    (tmp_path / "tt.csv").write_text(f"{header}\n{leak},{polarity},operating point,1,1,1,0,0.1,1,1,yes\n")
+    with pytest.raises(MeasureError, match="names no leakage"):
         saved_runs(tmp_path)
