@@ -1,0 +1,53 @@
+import numpy as np
+import pytest
+
+from measure import MeasureError
+from measure.false_settle import entries, main
+from measure.wrdata import write
+from tests.conftest import write_intended_state
+
+
+def pulses(starts, vdd=3.3, length=200e-6, total=4e-3, points=4001):
+    time = np.linspace(0, total, points)
+    settle = np.full_like(time, 0.001)
+    for start in starts:
+        settle[(time >= start) & (time < start + length)] = vdd
+    return time, settle
+
+
+def test_counts_each_entry_once():
+    time, settle = pulses([0.5e-3, 1.5e-3, 2.5e-3])
+    assert entries(settle, 3.3) == 3
+
+
+def test_a_run_that_stays_released_counts_none():
+    time, settle = pulses([])
+    assert entries(settle, 3.3) == 0
+
+
+def test_a_partial_rise_below_half_the_supply_is_not_an_entry():
+    time, settle = pulses([1e-3], vdd=1.5)
+    assert entries(settle, 3.3) == 0
+
+
+def test_a_run_that_starts_in_the_settle_mode_fails():
+    time, settle = pulses([0])
+    with pytest.raises(MeasureError):
+        entries(settle, 3.3)
+
+
+def test_post_prints_the_count(tmp_path, run_post):
+    time, settle = pulses([1e-3, 3e-3])
+    flat = np.full_like(time, 1.485)
+    write(tmp_path / "settle.txt", {"time": time, "settle": settle, "vdd": np.full_like(time, 3.3),
+                                    "sp": flat, "sn": flat, "outp": flat, "outn": flat, "tail": flat + 0.65})
+    write_intended_state(tmp_path)
+    code, output = run_post(main, tmp_path)
+    assert code == 0
+    assert "false_settle = 2" in output.out
+
+
+def test_post_fails_on_a_missing_trace(tmp_path, run_post):
+    write_intended_state(tmp_path)
+    code, output = run_post(main, tmp_path)
+    assert code != 0

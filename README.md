@@ -121,8 +121,9 @@ record with its plots.
 | prbias | VDD VSS IREF VTUNE VFLOOR VPR SETTLE | divides IREF by 24 000 for a replica of one pseudo-resistor side, sets VTUNE by an error amplifier, and runs the settle timer |
 | ota | VDD VSS VIP VIN VOP VON VBP VCP VCN VBN VCMC | folded cascode with a PMOS input pair, tail 200 uA |
 | ota_pair | VIP VIN DP DN TAIL | input pair, drawn: 640u/0.6u a side in interleaved rows with dummies, well on TAIL |
-| cmfb | VDD VSS VOP VON VCMC VBP VCP | rhigh output sense with MIM bypass, divider to 0.45 VDD, error amplifier |
+| cmfb | VDD VSS VOP VON VCMC VBP VCP CMS | rhigh output sense with MIM bypass, divider to 0.45 VDD, error amplifier |
 | pseudo_r | A B VTUNE VFLOOR VPR SETTLE VDD VSS | two 1u/2u PMOS in series, each gate a tuned shift below its own terminal, so the element is odd and bounded |
+| ovl | VDD VSS TAIL CMS OUTP OUTN VBP VPR VFLOOR RUN | overload detector: takes RUN low, and so re-enters the settle mode, when the tail rises 0.25 V past a replica of the input pair or an output passes 0.4 V from VDD or 0.13 V from VSS for about three carrier periods, and releases it about 0.2 ms after they return |
 | cfb_array | SP OUTP SN OUTN VSS | drawn: four 250 fF cap_cmim units a side in common centroid, dummy ring |
 | chargeamp | VDD VSS SP SN OUTP OUTN VIN VIP VOP VON IREFO IREFI | all the wiring and the estimated wire loads; the OTA's inputs and outputs and IREF are ports, so a probe bench can break them |
 | laggyrofront | VDD VSS SP SN OUTP OUTN | the top: chargeamp with those ports joined |
