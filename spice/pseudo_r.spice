@@ -10,21 +10,28 @@ XMB MID GB B B sg13_hv_pmos w=1u l=2u ng=1
 * gate shift, input side
 * a follower up from the terminal and two diodes down to the gate, every well on its own source, so
 * the shift is the two diode drops less the follower's and tracks its terminal at 31.8 kHz; vtune
-* sets the diode current, 75 to 100 nA over the corners
+* sets the diode current, about 75 to 95 nA over the corners
 XMFB VSS B FB FB sg13_hv_pmos w=2u l=4u ng=1
 * 16 um2 holds the first drop to about 1 mV of spread
 XMDB HB HB FB FB sg13_hv_pmos w=8u l=2u ng=2
 * wide, so the second drop stays within 0.3 V of the shift and the output side keeps its headroom
-XMEB GB GB HB HB sg13_hv_pmos w=20u l=1u ng=4
+XMEB TB TB HB HB sg13_hv_pmos w=20u l=1u ng=4
 * two 200 nA units, so the follower keeps 300 nA when the diodes take theirs
 XMUB FB VPR VDD VDD sg13_hv_pmos w=2u l=5u ng=2
 * 25 um2 holds the sinks of the cell and the replica to about 1 % of one another
-XMNB GB VTUNE KB VSS sg13_hv_nmos w=1u l=25u ng=1
+XMNB TB VTUNE KB VSS sg13_hv_nmos w=1u l=25u ng=1
 * limits the sink near 300 nA, so newton's excursions of vtune cannot starve the follower
 XMKB KB VFLOOR VSS VSS sg13_hv_nmos w=30u l=2u ng=2
 * 10 nA floor: with no diode current the gate would float
-XMLB GB VFLOOR VSS VSS sg13_hv_nmos w=2u l=8u ng=1
+XMLB TB VFLOOR VSS VSS sg13_hv_nmos w=2u l=8u ng=1
+
 * settle: the gate to vss, a few hundred kilohms across the pair
+* The gate is pulled down behind a switch that opens in the settle mode, so the shifter keeps its
+* levels there. Pulled down together, the diodes took the follower's current, its source and well
+* fell 1.3 V below their run level, and the charge its gate gave back at the release left the input
+* 4 mV off its dc at ff_hot instead of 1 mV.
+* 4 um wide: at 1 um the switch is barely on at ss_cold, and a plain deck lost the operating point there
+XMPB GB SETTLE TB TB sg13_hv_pmos w=4u l=0.4u ng=1
 XMSB GB SETTLE VSS VSS sg13_hv_nmos w=1u l=1u ng=1
 
 * gate shift, output side
