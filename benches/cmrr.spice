@@ -4,12 +4,15 @@ laggyrofront common-mode charge rejection
 .include spice/laggyrofront.spice
 .include benches/sensor.spice
 
-vdd vdd 0 dc {vdd}
+vdd vdd 0 dc {vdd} pwl(0 {flat*vdd} 10u {vdd})
 vdrive drive 0 dc 0 ac 0
 xdut vdd 0 sp sn outp outn laggyrofront
 xsensor sp sn drive sensor qcor=20f qquad=0
 clp outp 0 2p
 cln outn 0 2p
+
+.include benches/seed.spice
+.include benches/seedrun.spice
 
 .control
 * 20 fC antiphase a side gives q_dm = 40 fC

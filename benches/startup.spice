@@ -8,13 +8,17 @@ laggyrofront start-up from a supply ramp
 XAMP VDD VSS SP SN OUTP OUTN SP SN OUTP OUTN IREFO IREFI chargeamp
 .ends opened
 
-vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+vdd vdd 0 dc {vdd} pwl(0 {flat*vdd} 10u {vdd})
 vdrive drive 0 dc 0
 xdut vdd 0 sp sn outp outn irefo irefi opened
 viref irefo irefi 0
 xsensor sp sn drive sensor qcor=0 qquad=0
 clp outp 0 2p
 cln outn 0 2p
+
+* the power-up transient that seeds the operating point is this bench's start-up run
+.include benches/seed.spice
+.include benches/seedrun.spice
 
 .control
 set wr_singlescale
@@ -26,11 +30,8 @@ let vres = v(vdd)-v(xdut.xamp.xref.ra)
 let settle = v(xdut.xamp.settle)
 print sp sn outp outn vres settle > state.txt
 
-* power-up from every node at 0 v, the supply ramping in 10 us
-* gear and reltol 1e-5: at the default trapezoidal rule and 1e-4, ngspice gave up on some power-ups
-* with "timestep too small" at the reference (see the design failures page)
-option method=gear reltol=1e-5
-tran 1u 3m 0 1u uic
+* the power-up run from the seeding transient
+setplot $seedplot
 let vres = v(vdd)-v(xdut.xamp.xref.ra)
 let iref = i(viref)
 let vcm = (v(outp)+v(outn))/2

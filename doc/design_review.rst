@@ -1,12 +1,13 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation, each finding with a
-failing case whose numbers were recomputed, and the revised DC feedback was reviewed again in the
-same way. A review of the first whole circuit, run as a user would run the IP, added the findings
-R1 to R5, the records of the crossings and of the mismatch runs added R6, and the model bench and
-the records of the range and of an overload added R7 and R8. The table keeps every
-finding with the test or run that covers it in this project. Figures come from the sign-off run of
+The plan was reviewed before design work by reading and hand calculation, each finding with a failing
+case whose numbers were recomputed, and the revised DC feedback was reviewed again in the same way. A
+review of the first whole circuit, run as a user would run the IP, added the findings R1 to R5, the
+records of the crossings and of the mismatch runs added R6, and the model bench and the records of the
+range and of an overload added R7 and R8, and running the IP from a user's plain deck and after an
+overload added R9 to R13 with the plan's third round, DR14 to DR18. The table keeps every finding with
+the test or run that covers it in this project. Figures come from the sign-off run of
 ``signoff/laggyrofront.toml`` made by ``make test``, with the input pair and the feedback array
 simulated from their extracted layouts, except where another run is named.
 
@@ -123,6 +124,42 @@ simulated from their extracted layouts, except where another run is named.
      - The headroom row (op bench, every OTA, bias and CMFB device after its node's swing allowance) at
        every corner, ``make op`` with its table in the Operating point page, ``make crossings``, and
        the cmrr and psrr samples at ss_hot and ff_hot in the Mismatch records page.
+   * - DR14
+     - Moving the CMFB's 1.3 Mohm sense onto SP and SN would inject about 113 fA/rtHz into each input
+       node, about 100 nV/rtHz at the noise probe.
+     - breaks noise
+     - An input common-mode sense, if built, sits at the pair's TAIL node, and nothing resistive below a
+       few Gohm goes on SP or SN.
+     - No test yet: the input common-mode loop is not built (open list, input_cm_loop).
+   * - DR15
+     - A separate injection loop with a DC gain of 60 would move its output 1.2 V or more with the
+       pseudo-resistors' DC, clip at 3.0 V and lose its loop gain.
+     - breaks the electrode-mismatch rejection
+     - Such a loop acts at the carrier only, with a DC gain of at most 1.
+     - No test yet: not built (open list, input_cm_loop).
+   * - DR16
+     - After a release the inputs settle through R_FB on about 3.6 pF, tens of milliseconds, and a
+       burst swings the inputs even in the settle mode, so the power-up timer after a burst would take
+       about 3.5 ms.
+     - breaks recovery within 2 ms
+     - A detector that re-enters the settle mode when TAIL or an output leaves its window for about
+       three carrier periods, and releases about 0.2 ms after they return, with rows at 10 mV within
+       2 ms and the time to 1 mV printed. A first cut was built and withdrawn: its transients stopped
+       early and it cost operating points (design failures page, "Comparator of the detector broke the
+       plain deck" and "Overload transients stop early").
+     - No test yet: the detector and its rows are not in the design (open list, ovl).
+   * - DR17
+     - In power-down the CMFB's reference divider and prbias's common-mode copy would still draw
+       3.2 uA at ff_hot, and a start-up leg that sees the core off restarts it.
+     - breaks the power-down current
+     - Switches in series with both dividers, and the whole start-up leg gated.
+     - No test yet: power-down is not built (open list, powerdown).
+   * - DR18
+     - Either input common-mode loop puts all of the common-mode charge on one matched pair, which
+       loses the attenuation that DR8 counted.
+     - the 60 dB goal out of reach as planned
+     - A row of at least 50 dB with 1.00 and 1.05 pF electrodes, and the matched cmrr row keeps its margin.
+     - No test yet: not built (open list, input_cm_loop).
    * - R1
      - The first pseudo-resistor measured 17 Gohm at ff_hot, 2.5 Tohm at tt and over 1 Pohm at
        ss_cold, so without the benches' helpers the inputs sat 0.40 to 0.58 V below the outputs, and
@@ -193,3 +230,45 @@ simulated from their extracted layouts, except where another run is named.
      - C_FB is read from the current through the spare array's output plates.
      - The gain and tran benches, and the model bench, which prints the transistors' gain error beside
        the model's at every corner.
+   * - R9
+     - A user's plain deck (the top cell, a sensor, op and ac) fell back to a transient operating point
+       at tt, ss_cold and ss_hot and read the amplifier in its settle mode, 96 to 98 % of gain error.
+     - the IP dead in a user's deck
+     - The simulator option ``gmin=1e-15`` (the default's 1 pS across each junction matches the
+       pseudo-resistor's few pA). No element is added. The benches that find their point without the
+       power-up seed drop it. Mismatch samples at ss still fall back in a few cases, so the noise,
+       cmrr, psrr, startup, drift, tran and model benches keep the seed (design failures page, "A user's plain deck lands
+       in the settle mode").
+     - The plain_gain row (``benches/plain.spice``, no nodeset, seed or power-up) at every corner, whose
+       post fails a transient operating point, and the datasheet's section "Simulating the IP".
+   * - R10
+     - Under a large swing the output-side shifter runs out of headroom (0.55 V above the common mode at
+       ss_hot), the element stops being odd and pumps the inputs up. An overload leaves them 0.9 to
+       1.4 V high for over a second.
+     - slow recovery from an overload
+     - None in this design yet. A shifter that takes its drops in the order diode, follower, diode
+       fixed the headroom but lost the operating point in every tt mismatch sample of a plain deck, and
+       was withdrawn with the detector (design failures page, "Output-side gate shifter out of
+       headroom").
+     - ``make records-range`` and ``make records-overload``, as recorded in runs/range and runs/overload.
+   * - R11
+     - The overload and leakage records printed "not measured" in their tables while their runs had
+       printed figures.
+     - records weaker than they read
+     - Each record's table is written by ``python3 -m measure.record_table`` from what every run printed,
+       with each failed run's reason.
+     - tests/test_record_table.py and the tables under runs/.
+   * - R12
+     - On a fresh clone ``make sim`` stopped for want of the drawn cells' GDS, and ``make test`` found no
+       pytest outside CI's environment.
+     - a newcomer's first command fails
+     - The virtual environment and the GDS are file targets that ``make sim``, ``make test`` and the
+       records build first.
+     - ``make sim`` and ``bash .ci/run`` on a fresh clone with an empty HOME (closing note of the change).
+   * - R13
+     - The DC feedback tolerates 2 to 3 pA of input leakage, since the pseudo-resistor saturates at its
+       forward current I_F = 2 U_T/R_FB.
+     - thin margin against sensor leakage
+     - None in this design: 20 pA within the 4 to 40 Gohm window would need about eight pairs in series,
+       each with its own shifter. The datasheet states the leakage tolerated.
+     - ``make records-leakage``.

@@ -318,3 +318,120 @@ also reads the current into the other side's output plate, and the model's gain 
 both ways. The two gain errors then agree within 0.001 points at tt (0.1335 against 0.1327 %,
 ``signoff sim signoff/laggyrofront.toml model --corner tt``).
 
+
+A user's plain deck lands in the settle mode
+--------------------------------------------
+
+A deck of the top cell with the bench sensor, ``op`` and then ``ac``, and nothing else, read a charge
+gain error of 96.4 to 97.8 % at tt, ss_cold and ss_hot (0.19 % at ff_hot). Dynamic gmin, true gmin and
+source stepping all failed, and ngspice fell back to a transient operating point that ends while the
+settle timer still holds the pseudo-resistors low. ngspice's default gmin of 1e-12 S across every
+junction was the cause: at an input it is as large as the few picoamperes that the pseudo-resistor
+carries. Fix: the option ``gmin=1e-15``. The plain deck then finds the intended point at all four
+corners with no stepping failure (``signoff sim signoff/laggyrofront.toml plain``), and the figures of
+the gain, noise, loop, start-up, tran and drift benches at tt agree with the earlier run to four digits.
+
+Not every case is mended. With mismatch, 5 of 30 samples at ss_cold and 2 of 30 at ss_hot of an op-only
+plain deck still fell back, and so did the unseeded noise bench at ss_cold, the drift bench at ss_cold
+and ss_hot, and the model's amplifier deck at ss_cold. Three further attempts were recorded on the
+failing ss_cold sample. The options ``gmin`` at 1e-13, 1e-14 and 1e-18, ``vntol``, ``reltol`` at 1e-4,
+``abstol`` at 1e-11 and 1e-12 and ``itl1`` did not help. Nodesets inside the cells (the middle node,
+the gates, SETTLE and the timer node) did not help. ``gshunt=1e-13`` converged to a wrong state, with
+the inputs 0.9 to 1.2 V below the outputs. As diagnostics only, an ideal 1 Gohm across each pseudo-
+resistor or 1 Tohm from its middle node to each terminal rescued the sample, which places the trouble
+at the middle node of the element, held only by the two channels when their gates are wrong during
+Newton's steps. The noise, drift and model benches therefore keep the power-up seed, and the tran bench
+keeps it for the next entry. The cmrr and psrr benches dropped it at first, and all 30 tt samples
+converged while prbias carried an extra re-settle switch, but with that switch removed again the sign-
+off run lost 3 of 30 samples, so they keep the seed too. The startup bench keeps its seeding power-up
+as its run: run from a plain operating point, the planted start-up fault was not caught. The gain,
+loop, op and plain benches start from a plain ``op``.
+
+dc_shift moved by the gmin change
+---------------------------------
+
+With ``gmin=1e-15`` and the tran bench solving its own operating point, dc_shift read 11.09 mV at ff_hot
+against the row's 10 mV, where the seeded run had read 8.2 mV. The seed's power-up left ``method=gear``
+and ``reltol=1e-5`` in force for the tran bench, while the plain bench runs at ngspice's default
+``reltol`` of 1e-3, and the traced picoampere current of the pseudo-resistor is sensitive to it. Fix:
+the tran bench keeps the power-up seed, whose settings stay in force for its transient.
+
+Output-side gate shifter out of headroom
+----------------------------------------
+
+A DC sweep of one pseudo-resistor with its real bias (B held at the output common mode) showed the
+output-side follower's current source leaving saturation once V(A) passed the common mode by 0.55 V at
+ss_hot, 0.65 V at ss_cold, 0.77 V at tt and 0.93 V at ff_hot, since the follower sat 0.85 V above A. Its
+current collapsed (349 nA to 1.5 nA at ss_hot), the gate stopped following A, and the output-side device
+conducted 1.7 to 4 nA against its forward current of 3 to 6 pA. This is the cause of the drift onset and
+of the pumped inputs after an overload, and the middle node's junction is not: for V(A) above V(B) it is
+reverse-biased. Fix: the output-side shifter takes the same three drops in another order, a diode down
+from A first (its 80 nA comes from the OTA output), then the follower up, then a second diode down to
+the gate, so that no node rises more than 0.3 V above A. The input side and the replica keep the order
+follower, diode, diode, with the same devices at the same currents, so the shifts match by construction.
+Shift A then stays within 1.5 mV of shift B up to 1.12 V of swing at ss_hot and up to 1.22 V elsewhere,
+and 30 mismatch samples of the element give sigma(ln R_FB) of 0.197 at ss_cold and 0.122 at ff_hot
+(0.319 and 0.169 before). The drift onset of the range record rose from 0.80 to 1.02 V at ss_hot, to
+1.15 V at tt and to 1.31 V at ff_hot, and reached 1.23 V at ss_cold, where the staircase ended before
+the 1 % point (``make records-range`` on that cell).
+
+The reordered shifter was then withdrawn, and the cell is the one described in the datasheet. With it
+the op-only plain deck at tt fell back to a transient operating point in 30 of 30 mismatch samples (0
+of 30 with the cell before), and the seeded cmrr bench in 7 of 30 with the detector below. The drift
+onset and the pumped overload therefore stand as recorded in the datasheet, and a shifter with the
+reordered drops must first find its operating point in a plain deck over the mismatch samples.
+
+A first order, diode first with the old 0.5u/16u diode, was rejected before it was built: the diode
+dropped 1.34 V at ss_cold and would have left its node 0.01 V above VSS. The diode is therefore split
+into two, 8u/2u and 20u/1u.
+
+Release step of the split-diode shifter
+---------------------------------------
+
+With the new shifter, input_settle at ff_hot rose from 1.04 to 4.84 mV, because the settle pull-down on
+the input-side gate dragged the follower's source and well 1.3 V below the input, and the release kicked
+the input. Fix: a switch (XMPB, 4u/0.4u) between the diodes and the gate, so that the settle pull-down
+takes the gate alone. At 1 um wide the switch lost the plain deck's operating point at ss_cold. At 4 um
+every corner converges, and input_settle is 1.14 mV at ff_hot (startup bench).
+
+Middle node rectifies coupled charge
+------------------------------------
+
+At tt the range record's drift onset is still 1.15 V against a 1 % point of 1.26 V. A sine on A with B
+held showed the second mechanism: the middle node is coupled about half to A, is pushed above B on each
+rise and dumps that charge forward through the input-side device, and returns only at the forward
+current. The average current into B is 1.2 pA at 1.0 V of amplitude and 3.2 pA at 1.3 V (21.8 and
+1844 pA with the old shifter). It is sensitive to 0.1 fF of imbalance at the middle node. A 100 fF
+cap_cmim from the middle node to B made it worse (8.5 pA). Not fixed: the element's middle node must be
+drawn symmetric, and an element whose devices are bounded in both directions is a candidate.
+
+Comparator of the detector broke the plain deck
+-----------------------------------------------
+
+A first cut of an overload detector (ovl), which re-entered the settle mode when the tail node or an
+output left its window for a few carrier periods, with a window on both sides of the tail node, sent the
+plain deck back to a transient operating point at tt, ss_cold and ss_hot, with "singular matrix" at CMS
+in every stepping stage. Tying that comparator off restored convergence. Fix: the tail window is high
+side only (a differential overload drags the tail down with the lower input, but a common-mode one lifts
+both inputs, and the higher side is what the rated signals approach). With 2 pA into SP the point fell
+back again until the cell was rewritten with one tail-source unit and no sink, and the cause of that
+second fallback was not isolated. With the detector wired in, 2 of 30 tt mismatch samples of the op-only
+plain deck fell back. The detector was withdrawn with the shifter, since its rows could not run (next
+entry), and the settle mode is again entered at power-up only.
+
+Overload transients stop early
+------------------------------
+
+The first cut's overload, overload_cm and false_settle benches (a 5 pC burst a side for 1 ms, and
+a run at the 1 % point with 2 pA of leakage) stopped with "timestep too small" (ngspice names the
+reference's node NA, and with the reference replaced by an ideal source it names IREF). From the
+operating point the antiphase burst stops 1.3 us into the burst at tt, when both outputs reach their
+rails, and without ovl it stops 13 us in. Recorded attempts at tt, none of which let the run finish:
+gear or the trapezoidal rule at reltol 1e-3, with trtol at 1 and xmu at 0.4, and maxstep 0.05 to 0.25 us;
+a power-up from 0 V at gear and reltol 1e-5, which stopped 80 us into the burst; and 5 pF of cap_cmim
+from each bias line to its rail, which stopped 1.3 us in. A tighter reltol set before the transient makes
+the transient's own operating point fall back to a transient one, so it cannot be tested from the
+operating point. As diagnostics only, the bias lines held by ideal sources let the run pass the burst's
+first 60 us, and ideal 5 pF from each bias line to its rail let it reach 90 us, so the trouble lies in
+the bias lines as the OTA slams into its rails. Not fixed: the detector and its rows overload_recovery,
+overload_recovery_cm and false_settle are not in the design, and stand in the open list as unbuilt.

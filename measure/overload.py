@@ -64,23 +64,23 @@ def deviations(rows, amplitude, trends):
     return found
 
 
-def recovered(entry, level=LEVEL_TOLERANCE):
-    return abs(entry["amplitude"]) <= AMPLITUDE_TOLERANCE and all(abs(entry[name]) <= level for name in LEVELS)
+def recovered(entry):
+    return abs(entry["amplitude"]) <= AMPLITUDE_TOLERANCE and all(abs(entry[name]) <= LEVEL_TOLERANCE for name in LEVELS)
 
 
-def recovery_time(after, period, settled=SETTLED_PERIODS, level=LEVEL_TOLERANCE):
+def recovery_time(after, period, settled=SETTLED_PERIODS):
     """Time from the burst's end to the end of the last period that is not back within tolerance."""
     if len(after) < settled:
         raise MeasureError(f"the run holds {len(after)} periods after the burst, fewer than {settled}")
     tail = after[-settled:]
-    if not all(recovered(entry, level) for entry in tail):
+    if not all(recovered(entry) for entry in tail):
         worst = max(tail, key=lambda entry: max(abs(entry[name]) for name in LEVELS))
         levels = ", ".join(f"{name} {worst[name] * 1e3:+.3g} mV" for name in LEVELS)
         raise MeasureError(
-            f"not back within {AMPLITUDE_TOLERANCE * 100:g} % and {level * 1e3:g} mV in the last {settled} periods of the run "
+            f"not back within {AMPLITUDE_TOLERANCE * 100:g} % and {LEVEL_TOLERANCE * 1e3:g} mV in the last {settled} periods of the run "
             f"(amplitude {worst['amplitude'] * 100:+.3g} %, {levels})"
         )
-    last = max((index for index, entry in enumerate(after) if not recovered(entry, level)), default=-1)
+    last = max((index for index, entry in enumerate(after) if not recovered(entry)), default=-1)
     return (last + 1) * period
 
 

@@ -4,7 +4,7 @@
 .subckt rfb VDD VSS OUTP SP OUTN SN
 XREF VDD VSS IREF cgm_ref
 XBIAS VDD VSS IREF VBP VCP VCN VBN bias
-XPRB VDD VSS IREF VTUNE VFLOOR VPR SETTLE VDD prbias
+XPRB VDD VSS IREF VTUNE VFLOOR VPR SETTLE prbias
 XRFBP OUTP SP VTUNE VFLOOR VPR SETTLE VDD VSS pseudo_r
 XRFBN OUTN SN VTUNE VFLOOR VPR SETTLE VDD VSS pseudo_r
 XC5 VBP VSS cparasitic c=30f

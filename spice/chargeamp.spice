@@ -5,10 +5,9 @@
 
 XREF VDD VSS IREFO cgm_ref
 XBIAS VDD VSS IREFI VBP VCP VCN VBN bias
-XPRB VDD VSS IREFI VTUNE VFLOOR VPR SETTLE RUN prbias
-XOTA VDD VSS VIP VIN VOP VON VBP VCP VCN VBN VCMC TAIL ota
-XCMFB VDD VSS OUTP OUTN VCMC VBP VCP CMS cmfb
-XOVL VDD VSS TAIL CMS OUTP OUTN VBP VPR VFLOOR RUN ovl
+XPRB VDD VSS IREFI VTUNE VFLOOR VPR SETTLE prbias
+XOTA VDD VSS VIP VIN VOP VON VBP VCP VCN VBN VCMC ota
+XCMFB VDD VSS OUTP OUTN VCMC VBP VCP cmfb
 
 * feedback
 XCFB SP OUTP SN OUTN VSS cfb_array
@@ -29,7 +28,4 @@ XC10 VTUNE VSS cparasitic c=30f
 XC11 VPR VSS cparasitic c=30f
 XC13 VFLOOR VSS cparasitic c=30f
 XC12 SETTLE VSS cparasitic c=30f
-XC14 TAIL VSS cparasitic c=20f
-XC15 CMS VSS cparasitic c=10f
-XC16 RUN VSS cparasitic c=20f
 .ends chargeamp

@@ -1,4 +1,4 @@
-.subckt prbias VDD VSS IREF VTUNE VFLOOR VPR SETTLE RUN
+.subckt prbias VDD VSS IREF VTUNE VFLOOR VPR SETTLE
 
 * ten microamps from the reference, a copy of the bias block's input diode
 XMN0 VPR IREF VSS VSS sg13_hv_nmos w=6u l=3u ng=1
@@ -26,10 +26,9 @@ XRC2 SR VSS VSS rhigh w=0.5u l=360u
 XMR GREF GREF SR SR sg13_hv_pmos w=100u l=2u ng=100
 XMN5 GREF ND VSS VSS sg13_hv_nmos w=2u l=8u ng=1
 
-* replica shifter, a copy of the cell's input side, driven from the common-mode copy
+* replica shifter, a copy of one side of the cell, driven from the common-mode copy
 XMFR VSS SR FR FR sg13_hv_pmos w=2u l=4u ng=1
-XMDR HR HR FR FR sg13_hv_pmos w=8u l=2u ng=2
-XMER GS GS HR HR sg13_hv_pmos w=20u l=1u ng=4
+XMDR GS GS FR FR sg13_hv_pmos w=0.5u l=16u ng=1
 XMUR FR VPR VDD VDD sg13_hv_pmos w=2u l=5u ng=2
 XMNR GS VTUNE KR VSS sg13_hv_nmos w=1u l=25u ng=1
 XMKR KR VFLOOR VSS VSS sg13_hv_nmos w=30u l=2u ng=2
@@ -48,9 +47,6 @@ XMLB VTUNE EA VSS VSS sg13_hv_nmos w=2u l=10u ng=1
 * 417 pA into 0.6 pF crosses the comparator's threshold after about 1 ms; settle stays high until then
 XMPT T PC VDD VDD sg13_hv_pmos w=1u l=5u ng=1
 XCT T VSS cap_cmim w=20u l=20u
-XMCMP SETTLE T NRUN VSS sg13_hv_nmos w=1u l=1u ng=1
+XMCMP SETTLE T VSS VSS sg13_hv_nmos w=1u l=1u ng=1
 XMUS SETTLE VPR VDD VDD sg13_hv_pmos w=1u l=5u ng=1
-
-* re-settle while run is low, whatever the timer
-XMRUN NRUN RUN VSS VSS sg13_hv_nmos w=1u l=1u ng=1
 .ends prbias

@@ -49,12 +49,12 @@ print carrier_hz range_fc burst_period burst_length > timing.txt
 let stop = (burst_start + burst_periods + after)/carrier
 
 save outp outn sp sn vdd xdut.xamp.xref.ra xdut.xamp.settle vshortp#branch vshortn#branch
-+ xdut.xamp.tail xdut.xamp.xota.dp xdut.xamp.xota.dn
++ xdut.xamp.xota.tail xdut.xamp.xota.dp xdut.xamp.xota.dn
 tran 0.1u $&stop 0 $&maxstep
 let idm = i(vshortp)-i(vshortn)
 let vres = v(vdd)-v(xdut.xamp.xref.ra)
 let settle = v(xdut.xamp.settle)
-let tail = v(xdut.xamp.tail)
+let tail = v(xdut.xamp.xota.tail)
 let dp = v(xdut.xamp.xota.dp)
 let dn = v(xdut.xamp.xota.dn)
 wrdata overload.txt outp outn sp sn idm vres settle tail dp dn

@@ -8,7 +8,7 @@ STEPS = 60
 HEAD = """\
 * typed out by benches/records/sensor.py; edit that script, not this file
 .subckt sensor_records SP SN DRIVE qcor=20f qquad=100f qjump=0 qstep=0 first=1 dwell=1 qburst=0
-+ burst_start=1 burst_periods=1 burst_sign=-1 freq=31.830989k
++ burst_start=1 burst_periods=1 freq=31.830989k
 
 * The bench sensor of benches/sensor.spice with two stimuli added, both antiphase and in phase with the
 * Coriolis charge. A staircase raises the Coriolis charge by qjump after first periods and by qstep
@@ -16,8 +16,7 @@ HEAD = """\
 * branch that starts at a zero crossing, so the stair needs no modulated source. A burst of qburst
 * drives the far plate of C0 for burst_periods from burst_start (both in periods). Its charge is
 * C0*V at once, because a burst through the motional branch (Q of 3.3) would ring for 300 us and
-* the recovery would then be the sensor's. burst_sign is the burst's sign on SN, -1 antiphase and 1
-* common mode.
+* the recovery would then be the sensor's.
 
 .param rmotion=1.5meg
 .param vcor={{qcor*2e5*rmotion}}
@@ -34,8 +33,8 @@ HEAD = """\
 SIDE = """
 * {title}
 C0{s} S{s} B1{s} 1p
-VBURST{s} B1{s} B2{s} dc 0 sin(0 {{{burst}}} {{freq}} {{burst_start*period}} 0 0)
-VBURSTEND{s} B2{s} 0 dc 0 sin(0 {{-{burst}}} {{freq}} {{(burst_start+burst_periods)*period}} 0 0)
+VBURST{s} B1{s} B2{s} dc 0 sin(0 {{{sign}vburst}} {{freq}} {{burst_start*period}} 0 0)
+VBURSTEND{s} B2{s} 0 dc 0 sin(0 {{{other}vburst}} {{freq}} {{(burst_start+burst_periods)*period}} 0 0)
 CFT{s} S{s} DRIVE 100f
 R0{s} S{s} {node}1 {{rmotion}}
 LM{s} {node}1 {node}2 25
@@ -48,8 +47,8 @@ VJUMP{s} S0{s} S1{s} dc 0 sin(0 {{{sign}vjump}} {{freq}} {{(first+lead)*period}}
 STEP = "VSTEP{s}{k} S{k}{s} {next} dc 0 sin(0 {{{sign}vstep}} {{freq}} {{(first+{k}*dwell+lead)*period}} 0 0)"
 
 
-def side(s, node, title, sign, burst):
-    lines = [SIDE.format(s=s, node=node, title=title, sign=sign, burst=burst).rstrip("\n")]
+def side(s, node, title, sign, other):
+    lines = [SIDE.format(s=s, node=node, title=title, sign=sign, other=other).rstrip("\n")]
     for k in range(1, STEPS + 1):
         after = f"S{k + 1}{s}" if k < STEPS else "0"
         lines.append(STEP.format(s=s, k=k, next=after, sign=sign))
@@ -58,8 +57,8 @@ def side(s, node, title, sign, burst):
 
 def main():
     print(HEAD.format(steps=STEPS), end="")
-    print(side("P", "P", "SP electrode", "", "vburst"))
-    print(side("N", "N", "SN electrode, the burst by burst_sign, every other charge but the feedthrough opposite", "-", "burst_sign*vburst"))
+    print(side("P", "P", "SP electrode", "", "-"))
+    print(side("N", "N", "SN electrode, every charge but the feedthrough with the opposite sign", "-", ""))
     print("\n.ends sensor_records")
 
 

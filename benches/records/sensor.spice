@@ -1,6 +1,6 @@
 * typed out by benches/records/sensor.py; edit that script, not this file
 .subckt sensor_records SP SN DRIVE qcor=20f qquad=100f qjump=0 qstep=0 first=1 dwell=1 qburst=0
-+ burst_start=1 burst_periods=1 burst_sign=-1 freq=31.830989k
++ burst_start=1 burst_periods=1 freq=31.830989k
 
 * The bench sensor of benches/sensor.spice with two stimuli added, both antiphase and in phase with the
 * Coriolis charge. A staircase raises the Coriolis charge by qjump after first periods and by qstep
@@ -8,8 +8,7 @@
 * branch that starts at a zero crossing, so the stair needs no modulated source. A burst of qburst
 * drives the far plate of C0 for burst_periods from burst_start (both in periods). Its charge is
 * C0*V at once, because a burst through the motional branch (Q of 3.3) would ring for 300 us and
-* the recovery would then be the sensor's. burst_sign is the burst's sign on SN, -1 antiphase and 1
-* common mode.
+* the recovery would then be the sensor's.
 
 .param rmotion=1.5meg
 .param vcor={qcor*2e5*rmotion}
@@ -94,10 +93,10 @@ VSTEPP58 S58P S59P dc 0 sin(0 {vstep} {freq} {(first+58*dwell+lead)*period} 0 0)
 VSTEPP59 S59P S60P dc 0 sin(0 {vstep} {freq} {(first+59*dwell+lead)*period} 0 0)
 VSTEPP60 S60P 0 dc 0 sin(0 {vstep} {freq} {(first+60*dwell+lead)*period} 0 0)
 
-* SN electrode, the burst by burst_sign, every other charge but the feedthrough opposite
+* SN electrode, every charge but the feedthrough with the opposite sign
 C0N SN B1N 1p
-VBURSTN B1N B2N dc 0 sin(0 {burst_sign*vburst} {freq} {burst_start*period} 0 0)
-VBURSTENDN B2N 0 dc 0 sin(0 {-burst_sign*vburst} {freq} {(burst_start+burst_periods)*period} 0 0)
+VBURSTN B1N B2N dc 0 sin(0 {-vburst} {freq} {burst_start*period} 0 0)
+VBURSTENDN B2N 0 dc 0 sin(0 {vburst} {freq} {(burst_start+burst_periods)*period} 0 0)
 CFTN SN DRIVE 100f
 R0N SN N1 {rmotion}
 LMN N1 N2 25
