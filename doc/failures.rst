@@ -331,21 +331,23 @@ carries. Fix: the option ``gmin=1e-15``. The plain deck then finds the intended 
 corners with no stepping failure (``signoff sim signoff/laggyrofront.toml plain``), and the figures of
 the gain, noise, loop, start-up, tran and drift benches at tt agree with the earlier run to four digits.
 
-Not every case is mended. With mismatch, 5 of 30 samples at ss_cold and 2 of 30 at ss_hot of an op-only
-plain deck still fell back, and so did the unseeded noise bench at ss_cold, the drift bench at ss_cold
-and ss_hot, and the model's amplifier deck at ss_cold. Three further attempts were recorded on the
-failing ss_cold sample. The options ``gmin`` at 1e-13, 1e-14 and 1e-18, ``vntol``, ``reltol`` at 1e-4,
-``abstol`` at 1e-11 and 1e-12 and ``itl1`` did not help. Nodesets inside the cells (the middle node,
-the gates, SETTLE and the timer node) did not help. ``gshunt=1e-13`` converged to a wrong state, with
-the inputs 0.9 to 1.2 V below the outputs. As diagnostics only, an ideal 1 Gohm across each pseudo-
-resistor or 1 Tohm from its middle node to each terminal rescued the sample, which places the trouble
-at the middle node of the element, held only by the two channels when their gates are wrong during
-Newton's steps. The noise, drift and model benches therefore keep the power-up seed, and the tran bench
-keeps it for the next entry. The cmrr and psrr benches dropped it at first, and all 30 tt samples
-converged while prbias carried an extra re-settle switch, but with that switch removed again the sign-
-off run lost 3 of 30 samples, so they keep the seed too. The startup bench keeps its seeding power-up
-as its run: run from a plain operating point, the planted start-up fault was not caught. The gain,
-loop, op and plain benches start from a plain ``op``.
+Not every case is mended. With mismatch, the plain bench lost 5 of 30 samples at ss_cold and 4 of 30 at
+ss_hot to a transient operating point (``signoff sim signoff/laggyrofront.toml plain --corner
+ss_cold,ss_hot --samples 30``), and without the power-up seed the noise bench at ss_cold, the drift
+bench at ss_cold and ss_hot and the model's amplifier deck at ss_cold fell back as well. Three further
+attempts were recorded on failing ss_cold decks. The options ``gmin`` at 1e-13, 1e-14 and 1e-18,
+``vntol``, ``reltol`` at 1e-4, ``abstol`` at 1e-11 and 1e-12 and ``itl1`` did not help. Nodesets inside
+the cells (the middle node, the gates, SETTLE and the timer node) did not help. ``gshunt=1e-13``
+converged to a wrong state, with the inputs 0.9 to 1.2 V below the outputs. As diagnostics only, an
+ideal 1 Gohm across each pseudo-resistor or 1 Tohm from its middle node to each terminal rescued the
+failing sample (the latter left 2 of 60 ss samples failing), which places the trouble at the middle
+node of the element, held only by the two channels when their gates are wrong during Newton's steps.
+The noise, drift and model benches therefore keep the power-up seed, and the tran bench keeps it for
+the next entry. The cmrr and psrr benches dropped it at first, and all 30 tt samples converged while
+prbias carried an extra re-settle switch, but with that switch removed again the sign-off run lost 3 of
+30 samples, so they keep the seed too. The startup bench keeps its seeding power-up as its run: run
+from a plain operating point, the planted start-up fault was not caught. The gain, loop, op and plain
+benches start from a plain ``op``.
 
 dc_shift moved by the gmin change
 ---------------------------------
