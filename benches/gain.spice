@@ -4,7 +4,7 @@ laggyrofront closed-loop charge gain and feedback pole
 .include spice/laggyrofront.spice
 .include benches/sensor.spice
 
-vdd vdd 0 dc {vdd}
+vdd vdd 0 dc {vdd} pwl(0 {flat*vdd} 10u {vdd})
 vdrive drive 0 dc 0 ac 0
 xdut vdd 0 sp sn outp outn laggyrofront
 xsensor sp sn drive sensor qcor=20f qquad=0
@@ -21,6 +21,9 @@ vshortn rn 0 0
 xspare cap hold cap hold 0 cfb_array
 vcap cap 0 dc 0 ac 1
 vhold hold 0 dc 0
+
+.include benches/seed.spice
+.include benches/seedrun.spice
 
 .control
 set wr_singlescale

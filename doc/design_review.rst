@@ -236,8 +236,7 @@ simulated from their extracted layouts, except where another run is named.
      - the IP dead in a user's deck
      - The simulator option ``gmin=1e-15`` (the default's 1 pS across each junction matches the
        pseudo-resistor's few pA). No element is added. The benches that find their point without the
-       power-up seed drop it. Mismatch samples at ss still fall back in a few cases, so the noise,
-       cmrr, psrr, startup, drift, tran and model benches keep the seed (design failures page, "A user's plain deck lands
+       power-up seed drop it. Mismatch samples at ss still fall back in a few cases, so the noise, gain, cmrr, psrr, startup, drift, tran and model benches keep the seed (design failures page, "A user's plain deck lands
        in the settle mode").
      - The plain_gain row (``benches/plain.spice``, no nodeset, seed or power-up) at every corner, whose
        post fails a transient operating point, and the datasheet's section "Simulating the IP".

@@ -210,8 +210,10 @@ mode from the release at 0.49 ms to the end of the run at 3 ms and move by 0.1 m
 fallback's state is not the circuit's rest. Three attempts, each on the cmrr deck of that sample, left
 the fallback in place: the power-up at ``reltol`` 1e-5; the iteration limits ``itl1`` at 500 and 2000,
 ``itl6`` at 500, ``gminfactor`` at 2 and ``abstol`` at 1 pA, each alone and the first three together;
-and nodesets from the end of the power-up instead of from just before the release. Not fixed: the
-sample is listed in the open list, and the cause is not known.
+and nodesets from the end of the power-up instead of from just before the release. Not fixed at the
+time. Since ``gmin=1e-15`` the sample converges in all three benches, and the open item is closed
+(``make records-mismatch``, with the gain_ss_cold run made again after the gain bench took back its
+seed); the cause of the earlier failure is still not known.
 
 Drift bench at -40 C after a change of the CMFB
 -----------------------------------------------
@@ -345,8 +347,11 @@ node of the element, held only by the two channels when their gates are wrong du
 The noise, drift and model benches therefore keep the power-up seed, and the tran bench keeps it for
 the next entry. The cmrr and psrr benches dropped it at first, and all 30 tt samples converged while
 prbias carried an extra re-settle switch, but with that switch removed again the sign-off run lost 3 of
-30 samples, so they keep the seed too. The startup bench keeps its seeding power-up as its run: run
-from a plain operating point, the planted start-up fault was not caught. The gain, loop, op and plain
+30 samples, so they keep the seed too. The startup bench keeps its seeding power-up as its run: in both
+unseeded versions tried, with the operating point solved before or after its own power-up, the planted
+start-up fault was not caught. The gain bench dropped it too, and converged at the four corners, but
+``make records-mismatch`` then lost 5 of 30 of its ss_cold samples, so it keeps the seed as well (the
+gain_ff_hot run of that page was made unseeded, with all 30 samples converging). The loop, op and plain
 benches start from a plain ``op``.
 
 dc_shift moved by the gmin change

@@ -74,9 +74,7 @@ Made by `.ci/run on a clean clone of main at 7c6cbf4, 2026-12-25` from `build/si
 The verdict of that run: laggyrofront SIGNOFF PASS (19 of 19 rows met, both planted circuit faults
 caught), ota_pair SIGNOFF PASS (area 2505.6 um², the planted layout fault caught), cfb_array SIGNOFF
 PASS (area 7501.6 um²). The open items in `signoff/pending`, which CI prints, are no rows of the
-specification: ff_hot mismatch sample 14 of the records finds no operating point, and three parts of
-the plan are not built, the overload detector with its rows, the input common-mode loop and the
-power-down pin.
+specification: three parts of the plan are not built, the overload detector with its rows, the input common-mode loop and the power-down pin.
 
 Each planted fault is a patch that the faults check applies to a copy of the project; none is a
 switch in the product.
@@ -112,8 +110,7 @@ each naming its command:
 
 `make -k -j 3 records` runs the first six, three at a time. The overload record fails at every
 corner: after the burst the inputs sit 0.9 to 1.4 V high and take more than a second to return
-(design failures page, "Inputs pumped up by an overload"). ff_hot mismatch sample 14 finds no
-operating point and is an open item. The datasheet, `doc/datasheet.rst`, gives the figures of every
+(design failures page, "Inputs pumped up by an overload"). The datasheet, `doc/datasheet.rst`, gives the figures of every
 record with its plots.
 
 ## Blocks
@@ -140,8 +137,7 @@ feedthrough to a 2 V drive, and Coriolis and quadrature charge) in `benches/sens
 needs `gmin=1e-15`, the option that signoff's configurations set: ngspice's default gmin of 1 pS
 across each junction is as large as the few pA that a pseudo-resistor carries. `benches/plain.spice`
 is the IP as a user would simulate it, the top cell with the sensor, `op` and then `ac` with no
-nodeset, seed or power-up, and it gives the plain_gain row. The gain, loop and op benches also start
-from a plain `op`. The noise, cmrr, psrr, startup, drift, tran and model benches, and the records,
+nodeset, seed or power-up, and it gives the plain_gain row. The loop and op benches also start from a plain `op`. The noise, gain, cmrr, psrr, startup, drift, tran and model benches, and the records,
 first power the amplifier up in a transient and seed the point from it (`benches/seed.spice`,
 `benches/seedsteps.spice`), because with mismatch at the slow corners a plain deck still loses the
 point in a few samples (the datasheet, "Simulating the IP"). Every post fails the run when the point,
