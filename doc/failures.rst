@@ -384,7 +384,8 @@ the 1 % point (``make records-range`` on that cell).
 
 The reordered shifter was then withdrawn, and the cell is the one described in the datasheet. With it
 the op-only plain deck at tt fell back to a transient operating point in 30 of 30 mismatch samples (0
-of 30 with the cell before), and the seeded cmrr bench in 7 of 30 with the detector below. The drift
+of 30 with the cell before), and the seeded cmrr bench in 7 of 30 with the detector below. The present
+cell no longer repeats the 0 of 30 (see "Reordered shifter loses the plain deck's operating point"). The drift
 onset and the pumped overload therefore stand as recorded in the datasheet, and a shifter with the
 reordered drops must first find its operating point in a plain deck over the mismatch samples.
 
@@ -411,6 +412,57 @@ current. The average current into B is 1.2 pA at 1.0 V of amplitude and 3.2 pA a
 1844 pA with the old shifter). It is sensitive to 0.1 fF of imbalance at the middle node. A 100 fF
 cap_cmim from the middle node to B made it worse (8.5 pA). Not fixed: the element's middle node must be
 drawn symmetric, and an element whose devices are bounded in both directions is a candidate.
+
+Reordered shifter loses the plain deck's operating point
+--------------------------------------------------------
+
+A second look at the reordered shifter of "Output-side gate shifter out of headroom", without the
+detector, did not find why it loses the operating point, and the cell was left as it is. Each figure
+below is the number of tt mismatch samples of the op-only plain deck whose log holds ``Transient op
+started``, from ``signoff sim signoff/laggyrofront.toml plain --corner tt --samples 30 -j 3`` on a copy
+of the project that differs only in the cells named (schematic of pseudo_r and prbias, extraction of
+ota_pair and cfb_array). A change of the netlist draws the mismatch anew, so each count is of another set
+of samples, and counts that differ by two or three are within chance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 80 20
+
+   * - Cell
+     - Fallbacks
+   * - present cell, at commit a0f1bf3
+     - 2 of 30
+   * - reordered shifter with the settle switch, replica with the split diode (commit 3355be7)
+     - 14 of 30
+   * - the same without the settle switch
+     - 6 of 30
+   * - the same reordered cell with the replica's single long diode
+     - 7 of 30
+   * - present order, with the split diode in both shifters and the replica
+     - 3 of 30
+   * - reordered cell, comparator of the settle timer over a series NMOS held on
+     - 13 of 30
+   * - reordered cell, ideal 1 Tohm from the middle node to each terminal (diagnostic)
+     - 10 of 30
+   * - reordered cell, ideal 1 Gohm across each element (diagnostic)
+     - 5 of 30
+   * - reordered cell, VTUNE held by an ideal source at 0.2115 V (diagnostic)
+     - 29 of 30
+
+The ideal helpers at the middle node and across the element leave a third and a sixth of the samples
+failing, so the reordered cell loses its point elsewhere than at the element's own nodes, unlike the
+present cell. The split diode alone costs little. In failing sample 4 of the first reordered cell, gmin
+at 1e-12, 1e-13 or 1e-14 instead of 1e-15 fails as well. The cause is not found.
+
+The present cell itself loses samples 8 and 24 of the 30 at tt, not none as stated in "Output-side gate
+shifter out of headroom". That figure was likely taken while prbias still carried the re-settle switch
+(see "A user's plain deck lands in the settle mode"), not proven.
+
+Even with its operating point, the reordered cell would not reach the goal at tt. With the other cells
+of commit a0f1bf3, its range run at tt (``signoff sim signoff/records/range.toml range --corner tt`` on the copy
+with the commit 3355be7 cell) puts the drift onset at 1.146 V against a 1 % point of 1.256 V (schematic, with the extracted
+ota_pair and cfb_array), by the mechanism of "Middle node rectifies coupled charge". Not fixed: the drift onset and the pumped overload
+stand as recorded in the datasheet.
 
 Comparator of the detector broke the plain deck
 -----------------------------------------------

@@ -138,7 +138,7 @@ across each junction is as large as the few pA that a pseudo-resistor carries. `
 is the IP as a user would simulate it, the top cell with the sensor, `op` and then `ac` with no
 nodeset, seed or power-up, and it gives the plain_gain row. The loop and op benches also start from a plain `op`. The noise, gain, cmrr, psrr, startup, drift, tran and model benches, and the records,
 first power the amplifier up in a transient and seed the point from it (`benches/seed.spice`,
-`benches/seedsteps.spice`), because with mismatch at the slow corners a plain deck still loses the
+`benches/seedsteps.spice`), because with mismatch a plain deck still loses the
 point in a few samples (the datasheet, "Simulating the IP"). Every post fails the run when the point,
 or the point that an ac or noise analysis solved again, is not the intended state. The Python in
 `measure/` reads the decks' data and prints each figure, with its unit tests in `tests/`. `model/`
