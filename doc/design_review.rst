@@ -6,7 +6,8 @@ case whose numbers were recomputed, and the revised DC feedback was reviewed aga
 review of the first whole circuit, run as a user would run the IP, added the findings R1 to R5, the
 records of the crossings and of the mismatch runs added R6, and the model bench and the records of the
 range and of an overload added R7 and R8, and running the IP from a user's plain deck and after an
-overload added R9 to R13 with the plan's third round, DR14 to DR18. The table keeps every finding with
+overload added R9 to R13 with the plan's third round, DR14 to DR18, and a second overload detector
+added R14. The table keeps every finding with
 the test or run that covers it in this project. Figures come from the sign-off run of
 ``signoff/laggyrofront.toml`` made by ``make test``, with the input pair and the feedback array
 simulated from their extracted layouts, except where another run is named.
@@ -146,8 +147,14 @@ simulated from their extracted layouts, except where another run is named.
        three carrier periods, and releases about 0.2 ms after they return, with rows at 10 mV within
        2 ms and the time to 1 mV printed. A first cut was built and withdrawn: its transients stopped
        early and it cost operating points (design failures page, "Comparator of the detector broke the
-       plain deck" and "Overload transients stop early").
-     - No test yet: the detector and its rows are not in the design (open list, ovl).
+       plain deck" and "Overload transients stop early"). A second cut ran at every corner and
+       recovered in 50 to 231 ms, because each release leaves the carrier's charge of that instant on
+       C_FB, which only the feedback pole removes. The same capture made it re-enter the settle mode
+       again and again at the 1 % point, so it was not adopted (design failures page, "Overload
+       detector, second cut").
+     - No test in the design: the detector and its rows are not in it (open list, ovl). The second
+       cut's overload, overload_cm and false_settle runs at the four corners, on a copy, are recorded
+       with their figures in the design failures page.
    * - DR17
      - In power-down the CMFB's reference divider and prbias's common-mode copy would still draw
        3.2 uA at ff_hot, and a start-up leg that sees the core off restarts it.
@@ -271,3 +278,14 @@ simulated from their extracted layouts, except where another run is named.
      - None in this design: 20 pA within the 4 to 40 Gohm window would need about eight pairs in series,
        each with its own shifter. The datasheet states the leakage tolerated.
      - ``make records-leakage``.
+   * - R14
+     - The settle release leaves the sensor's charge of that instant on C_FB, so with signals present
+       the differential output carries a DC offset up to the signal's amplitude, which decays with the
+       feedback pole. After a re-settle on an overload the same offset rules out 10 mV within 2 ms.
+     - slow start with signals present, overload rows out of reach
+     - None in this design. A release through an intermediate phase with the element near 100 Mohm,
+       which keeps the carrier on C_FB, is the candidate (design failures page, "Overload detector,
+       second cut").
+     - No test in the sign-off run: the startup bench runs without signals. A 3.5 ms power-up with the
+       nominal signals at each corner, not kept in the project, gave the figures in the datasheet's
+       "Power-up" section.

@@ -494,3 +494,65 @@ operating point. As diagnostics only, the bias lines held by ideal sources let t
 first 60 us, and ideal 5 pF from each bias line to its rail let it reach 90 us, so the trouble lies in
 the bias lines as the OTA slams into its rails. Not fixed: the detector and its rows overload_recovery,
 overload_recovery_cm and false_settle are not in the design, and stand in the open list as unbuilt.
+
+Overload detector, second cut
+-----------------------------
+
+A second detector was built on a copy of the project and not adopted. Two window pairs (the pair's
+tail against a replica threshold 0.25 V above one V_SG, and either output against VDD less 0.35 V)
+each drive a current-starved inverter, whose rising edges are coupled through 54 fF into an NMOS mirror
+that takes about 0.1 pC a period from a 0.12 pF hold node against 417 pA. The hold node drives a switch
+in series with the settle comparator of prbias. It was sized for three periods outside the window
+before the settle mode is entered (at 5 pC the first period was enough), and the release came 0.1 to
+0.2 ms after the last. The coupling capacitors carry no DC, so the
+window takes no part in the operating point. Every figure below is from ``signoff sim
+signoff/laggyrofront.toml`` with the copy's benches (schematic of every cell but ota_pair and
+cfb_array, which are extracted).
+
+Operating point. Every version that let a window reach the timer or the hold node at DC cost
+operating points. Window sinks into prbias's timer made the plain deck fall back at tt and ss_hot, and
+with either window alone 3 and 5 of 30 tt mismatch samples fell back. A 2.5 nA sink into the hold node,
+switched by the window, lost 4 of 30. With the coupling alone the plain deck converged at the four
+corners and lost 0 of 30 tt samples with one shared coupling capacitor, and 3 of 30 in the final
+version (against 2 of 30 for the cell without a detector, "Reordered shifter loses the plain deck's
+operating point"). With both windows on one node and one capacitor, however, the tail window stayed
+past its threshold through the whole burst, gave a single edge, and the IP stayed in the pumped state,
+so each window got a capacitor of its own.
+
+Transients. At the project's tolerances (reltol 1e-3, abstol 1e-10) the 5 pC burst stopped with
+"timestep too small" at tt in every one of four runs whose burst started at period 13, 14, 15 or 17,
+within 3 to 340 us of the burst's start. The node that ngspice names, the reference's NA, is only the
+first free node of the netlist and not where the trouble lies. The amplifier without a detector stopped
+in two of the same four runs, in the one examined with an output-side shifter's follower within
+25 mV of VDD, and 5 fF of wire load on each follower and gate node of the shifters let all four finish (a copy, not
+adopted). With the detector, the wire loads did not help. Limiting each window edge to 200 nA moved
+the stop from the first window edge to the first settle entry, and a fast release drove the
+pseudo-resistor's middle node about 4 V below VSS, since the channel charge had no other place to go,
+so the copy also carried 1 pF on SETTLE to slow both edges. Gear integration, itl4 at 200, trtol 1,
+vntol 1e-7 and chgtol 1e-16 did not help. At reltol 1e-4 and abstol 1e-12 every run finished, and the
+benches ran at those tolerances from a supply ramp, releasing at about 0.9 ms and starting the burst
+at 3.5 ms.
+
+Figures. The recovery to 10 mV took 50 ms at tt, 231 ms at ss_cold, 167 ms at ss_hot and 132 ms at
+ff_hot after the antiphase burst, and 67, 72, 165 and 51 ms after the common-mode burst, against the
+2 ms of the overload rows (``overload overload_cm --corner tt,ss_cold,ss_hot,ff_hot``). Each is carried
+on along the exponential decay over the last 20 periods of a run that ends 3 ms after the burst. The
+recovery to 1 mV took 158 to 463 ms and 94 to 340 ms. Without a detector the same burst leaves the IP
+in the pumped state for more than a second (previous entries). In the false_settle run at the 1 %
+point with 2 pA into SP, the IP entered the settle mode again and again after the power-up release at
+tt, ended the run in the settle mode at tt and ss_hot, entered it twice at ff_hot, and fell back to a
+transient operating point at ss_cold.
+
+Cause. In the settle mode the inputs and outputs are tied, so at the release the feedback capacitors
+start from zero whatever the phase of the carrier. The differential output then carries the sensor
+charge of that instant over C_FB as a DC offset, which only the feedback pole (4 to 40 Hz) removes.
+With the nominal quadrature this offset reaches the signal's amplitude. The same holds for the power-up
+release with signals present: in the copy, about 2 to 2.6 ms after it, the differential output sat
+-138 mV (tt), -129 mV (ss_cold), 70 mV (ss_hot) and -192 mV (ff_hot) from zero, with a differential
+amplitude of 184 to 225 mV, and the cell without a detector does the same (the datasheet, "Power-up"). At the 1 % point the offset adds up to a full swing, drives an output past its
+threshold at once, and the detector fires again. A re-settle after an overload therefore cannot meet
+10 mV within 2 ms. A release that keeps the carrier on C_FB is the candidate: an intermediate phase in
+which the element sits near 100 Mohm, above 1/(omega C_FB) of about 5 Mohm, restores the DC in about
+0.1 ms without a capture. Doubling each shifter's diode current would lower the element by about two
+decades, but it would starve the followers at ss_cold. Not built: the detector is not in the design,
+and the overload rows stay in the open list.
