@@ -151,10 +151,13 @@ simulated from their extracted layouts, except where another run is named.
        recovered in 50 to 231 ms, because each release leaves the carrier's charge of that instant on
        C_FB, which only the feedback pole removes. The same capture made it re-enter the settle mode
        again and again at the 1 % point, so it was not adopted (design failures page, "Overload
-       detector, second cut").
-     - No test in the design: the detector and its rows are not in it (open list, ovl). The second
-       cut's overload, overload_cm and false_settle runs at the four corners, on a copy, are recorded
-       with their figures in the design failures page.
+       detector, second cut"). A third attempt added a restore phase, a wide copy of each element
+       switched in for about 0.6 ms after each release, and recovered in 0.63 to 0.88 ms at three
+       corners, but it missed at ss_hot and cost other sign-off rows (design failures page, "Restore
+       phase after each release").
+     - No test in the design: the detector and its rows are not in it (open list, ovl). The overload,
+       overload_cm and false_settle runs of the second and third attempts at the four corners, on a
+       copy, are recorded with their figures in the design failures page.
    * - DR17
      - In power-down the CMFB's reference divider and prbias's common-mode copy would still draw
        3.2 uA at ff_hot, and a start-up leg that sees the core off restarts it.
@@ -284,8 +287,8 @@ simulated from their extracted layouts, except where another run is named.
        feedback pole. After a re-settle on an overload the same offset rules out 10 mV within 2 ms.
      - slow start with signals present, overload rows out of reach
      - None in this design. A release through an intermediate phase with the element near 100 Mohm,
-       which keeps the carrier on C_FB, is the candidate (design failures page, "Overload detector,
-       second cut").
+       which keeps the carrier on C_FB, removed the offset on a copy, but cost other rows (design
+       failures page, "Overload detector, second cut" and "Restore phase after each release").
      - No test in the sign-off run: the startup bench runs without signals. A 3.5 ms power-up with the
        nominal signals at each corner, not kept in the project, gave the figures in the datasheet's
        "Power-up" section.

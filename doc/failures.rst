@@ -556,3 +556,43 @@ which the element sits near 100 Mohm, above 1/(omega C_FB) of about 5 Mohm, rest
 0.1 ms without a capture. Doubling each shifter's diode current would lower the element by about two
 decades, but it would starve the followers at ss_cold. Not built: the detector is not in the design,
 and the overload rows stay in the open list.
+
+Restore phase after each release
+--------------------------------
+
+A third attempt added to the second cut a restore path in each pseudo-resistor and a restore timer in
+prbias, on a copy of the project. The path is a copy of the core two hundred times wider over length
+(two 50u/0.5u PMOS on the core's own gates), joined to the input by an NMOS switch, so that it sits near
+60 Mohm, well above 1/(omega C_FB) of about 5 Mohm. The timer holds the switch closed while SETTLE is
+high and for about 0.6 ms after each release (417 pA on 0.29 pF). The charge that a release leaves on
+C_FB then drains in tens of microseconds while the carrier stays on C_FB. The benches of the second cut
+were run again (``signoff sim signoff/laggyrofront.toml overload overload_cm false_settle --corner
+tt,ss_cold,ss_hot,ff_hot -j 6``, schematic with ota_pair and cfb_array extracted), with the post's
+reference taken as each level's mean over the eight periods before the burst.
+
+The capture is gone. After the power-up release the differential output settles at 25 to 28 mV at tt,
+where without the path it sat 140 mV away and fell only with the feedback pole, and 25 to 28 mV is
+where the run returns after a burst. The recovery to 10 mV after the antiphase burst took 0.79 ms at
+tt, 0.88 ms at ss_cold and 0.63 ms at ff_hot, and after the common-mode burst 0.85 ms at tt and
+0.66 ms at ff_hot, all within the 2 ms of the rows. Three cases missed. At ss_hot the antiphase burst
+left the inputs about 22 mV below their level before the burst, returning only with the feedback pole
+(89.6 ms, carried on along the decay), and the common-mode burst missed alike (87.3 ms). At ss_cold
+the common-mode run stopped with "timestep too small" during the burst. At ff_hot the common-mode run
+gave no time to 1 mV, since SN was still moving away from its level at the end (4.5 mV). The
+false_settle run failed at every corner: at tt, ss_cold and ss_hot an input ended 0.84 to 1.1 V from
+the output common mode at the 1 % point, and at tt the inputs stayed there with the tail window held
+past its threshold, which gives the detector no edges (the range record's
+drift onset lies below the 1 % point at every corner, "Output range held by the pseudo-resistor's gate
+shifter"), and at ff_hot the run ended in the settle mode. Joining the core's middle node to the
+restore path's did not help (ss_hot then read 1.56 s).
+
+The whole sign-off run of the copy (``signoff run signoff/laggyrofront.toml``) failed where the
+design without the detector passes. Two of the 30 tt cmrr samples gave no value, the first of them
+stopping with "timestep too small" 7.8 us into its power-up, and the drift bench at tt and the planted
+start-up fault at ff_hot stopped alike within the first 36 us. The op, dmloop, cmloop and plain benches fell back to a transient operating point at ss_cold.
+dc_shift read 10.78 mV at ss_cold against its 10 mV, and model_noise 3.8 to 5.2 dB against its 1.5 dB
+(the cause was not looked into). The plain deck's tt mismatch run lost 1 of 30 samples with the path
+at a hundred times the core and 0 of 30 at two hundred times. Not adopted: the detector,
+the restore path and the three rows stay out of the design, and the open list keeps them with these
+figures. A restore path that keeps the sign-off rows, a detector that also sees a window held past
+its threshold, and a shifter whose drift onset passes the 1 % point are what the rows need.
