@@ -590,8 +590,10 @@ The whole sign-off run of the copy (``signoff run signoff/laggyrofront.toml``) f
 design without the detector passes. Two of the 30 tt cmrr samples gave no value, the first of them
 stopping with "timestep too small" 7.8 us into its power-up, and the drift bench at tt and the planted
 start-up fault at ff_hot stopped alike within the first 36 us. The op, dmloop, cmloop and plain benches fell back to a transient operating point at ss_cold.
-dc_shift read 10.78 mV at ss_cold against its 10 mV, and model_noise 3.8 to 5.2 dB against its 1.5 dB
-(the cause was not looked into). The plain deck's tt mismatch run lost 1 of 30 samples with the path
+dc_shift read 10.78 mV at ss_cold against its 10 mV, and model_noise 3.8 to 5.2 dB against its 1.5 dB.
+In the model's block run of the feedback alone the element read 0.30 Gohm at the carrier at tt,
+against 11.5 Gohm without the path, so the path was not open in that block. This was not looked into
+further. The plain deck's tt mismatch run lost 1 of 30 samples with the path
 at a hundred times the core and 0 of 30 at two hundred times. Not adopted: the detector,
 the restore path and the three rows stay out of the design, and the open list keeps them with these
 figures. A restore path that keeps the sign-off rows, a detector that also sees a window held past
