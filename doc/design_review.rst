@@ -152,9 +152,10 @@ simulated from their extracted layouts, except where another run is named.
        C_FB, which only the feedback pole removes. The same capture made it re-enter the settle mode
        again and again at the 1 % point, so it was not adopted (design failures page, "Overload
        detector, second cut"). A third attempt added a restore phase, a wide copy of each element
-       switched in for about 0.6 ms after each release, and recovered in 0.63 to 0.88 ms at three
-       corners, but it missed at ss_hot and cost other sign-off rows (design failures page, "Restore
-       phase after each release").
+       switched in for about 0.6 ms after each release. It recovered in 0.66 to 0.91 ms at three
+       corners and met every other sign-off row, but it missed at ss_hot and its power-up transients
+       stopped in the drift bench or a cmrr sample, so it was not adopted either (design failures
+       page, "Restore phase after each release").
      - No test in the design: the detector and its rows are not in it (open list, ovl). The overload,
        overload_cm and false_settle runs of the second and third attempts at the four corners, on a
        copy, are recorded with their figures in the design failures page.
@@ -286,9 +287,10 @@ simulated from their extracted layouts, except where another run is named.
        the differential output carries a DC offset up to the signal's amplitude, which decays with the
        feedback pole. After a re-settle on an overload the same offset rules out 10 mV within 2 ms.
      - slow start with signals present, overload rows out of reach
-     - None in this design. A release through an intermediate phase with the element near 100 Mohm,
-       which keeps the carrier on C_FB, removed the offset on a copy, but cost other rows (design
-       failures page, "Overload detector, second cut" and "Restore phase after each release").
+     - None in this design. A release through an intermediate phase with the element near 60 Mohm,
+       which keeps the carrier on C_FB, removed the offset on a copy, but its power-up transients were
+       not robust (design failures page, "Overload detector, second cut" and "Restore phase after
+       each release").
      - No test in the sign-off run: the startup bench runs without signals. A 3.5 ms power-up with the
        nominal signals at each corner, not kept in the project, gave the figures in the datasheet's
        "Power-up" section.

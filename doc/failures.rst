@@ -593,8 +593,28 @@ start-up fault at ff_hot stopped alike within the first 36 us. The op, dmloop, c
 dc_shift read 10.78 mV at ss_cold against its 10 mV, and model_noise 3.8 to 5.2 dB against its 1.5 dB.
 In the model's block run of the feedback alone the element read 0.30 Gohm at the carrier at tt,
 against 11.5 Gohm without the path, so the path was not open in that block. This was not looked into
-further. The plain deck's tt mismatch run lost 1 of 30 samples with the path
-at a hundred times the core and 0 of 30 at two hundred times. Not adopted: the detector,
-the restore path and the three rows stay out of the design, and the open list keeps them with these
-figures. A restore path that keeps the sign-off rows, a detector that also sees a window held past
-its threshold, and a shifter whose drift onset passes the 1 % point are what the rows need.
+The plain deck's tt mismatch run lost 1 of 30 samples with the path at a hundred times the
+core and 0 of 30 at two hundred times.
+
+With only the input switch open, the input-side half of the path followed the output through the
+output-side half, and its gate, the core's GB, is coupled to its well. The path was therefore split by
+a second switch at its middle, and the open input-side half was held at the output common-mode sense
+(CMS) by a PMOS switch, so that it has a DC level of its own and no differential signal. The
+model_noise and dc_shift misses went away with that change, which places their cause in the coupling
+of GB to the output. The shifters' wire loads, which the first
+transients had needed, were dropped, and the power-up of the seed ran at abstol 1e-12, with 1e-10 set
+again for the operating point. With these changes the whole sign-off run of the copy met every row
+but the detector's own. The recovery to 10 mV took 0.82 ms at tt, 0.82 ms at ss_cold, 66.8 ms at ss_hot
+and 0.66 ms at ff_hot after the antiphase burst, and 0.85, 0.91, 60.3 and 0.69 ms after the
+common-mode burst. The time to 1 mV was 0.94 ms at tt and 32 to 284 ms elsewhere after the antiphase
+burst, and was not found for two common-mode runs. false_settle failed at every corner as before.
+
+The numerical margin of the power-up was gone, though. The drift bench, which powers the amplifier up
+at three temperatures, stopped with "timestep too small" at its first step at -40 C at tt, and at
+abstol 1e-11 also at ss_cold. At the project's 1e-10 the drift bench stopped 1.9 us into a power-up at
+tt and one of the 30 tt cmrr samples 7.7 us into its power-up. Every change tried moved these stops
+from one bench to another rather than removing them. Not adopted: the detector, the restore path and
+the three rows stay out of the design, and the open list keeps them with the figures above. A restore
+path whose power-up is as robust as the design's, a detector that also sees a window held past its
+threshold, and a shifter whose drift onset passes the 1 % point are what the rows need. The branch
+commits are not kept in main.
