@@ -111,7 +111,7 @@ NOISE_CALL := signoff sim signoff/records/noise.toml model --corner $(RECORD_COR
 RANGE_CALL := signoff sim signoff/records/range.toml range --corner $(RECORD_CORNERS) -j 2 --out build/records/range
 OVERLOAD_CALL := signoff sim signoff/records/overload.toml overload \
 	--corner tt_burst,ss_cold_burst,ss_hot_burst,ff_hot_burst -j 2 --out build/records/overload
-POWERUP_CALL := signoff sim signoff/records/powerup.toml powerup --corner $(RECORD_CORNERS) -j 2 --out build/records/powerup
+POWERUP_CALL := signoff sim signoff/records/powerup.toml powerup powerup_signals --corner $(RECORD_CORNERS) -j 4 --out build/records/powerup
 LEAKAGE_CALL := signoff sim signoff/records/leakage.toml leakage --corner $(RECORD_CORNERS) \
 	--at leak=1e-13,2e-13,5e-13,1e-12,1.5e-12,2e-12,2.5e-12,3e-12,4e-12,5e-12,1e-11,2e-11 --at polarity=1,-1 \
 	-j 2 --out build/records/leakage

@@ -291,6 +291,6 @@ simulated from their extracted layouts, except where another run is named.
        which keeps the carrier on C_FB, removed the offset on a copy, but its power-up transients were
        not robust (design failures page, "Overload detector, second cut" and "Restore phase after
        each release").
-     - No test in the sign-off run: the startup bench runs without signals. A 3.5 ms power-up with the
-       nominal signals at each corner, not kept in the project, gave the figures in the datasheet's
-       "Power-up" section.
+     - No row in the sign-off run, since the startup bench runs without signals. The powerup_signals
+       runs of ``make records-powerup`` (runs/powerup) print the offset and the amplitude at each
+       corner.

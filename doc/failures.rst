@@ -571,8 +571,9 @@ tt,ss_cold,ss_hot,ff_hot -j 6``, schematic with ota_pair and cfb_array extracted
 reference taken as each level's mean over the eight periods before the burst.
 
 The capture is gone. After the power-up release the differential output settles at 25 to 28 mV at tt,
-where without the path it sat 140 mV away and fell only with the feedback pole, and 25 to 28 mV is
-where the run returns after a burst. The recovery to 10 mV after the antiphase burst took 0.79 ms at
+where without the path it sits 163 mV away 2 ms after the release and falls only with the feedback
+pole (powerup_signals of ``make records-powerup``), and 25 to 28 mV is where the run returns after a
+burst. The recovery to 10 mV after the antiphase burst took 0.79 ms at
 tt, 0.88 ms at ss_cold and 0.63 ms at ff_hot, and after the common-mode burst 0.85 ms at tt and
 0.66 ms at ff_hot, all within the 2 ms of the rows. Three cases missed. At ss_hot the antiphase burst
 left the inputs about 22 mV below their level before the burst, returning only with the feedback pole

@@ -99,7 +99,7 @@ each naming its command:
 | charge noise from 0.8 to 100 kHz, model beside transistors, every corner | `make records-noise` | runs/noise |
 | output range a side to 1 % compression, and where the inputs start to drift | `make records-range` | runs/range |
 | recovery after an overload to twice that range | `make records-overload` | runs/overload |
-| input DC settling after power-up, every corner | `make records-powerup` | runs/powerup |
+| input DC settling after power-up, and the differential offset that the release leaves with signals present, every corner | `make records-powerup` | runs/powerup |
 | largest input leakage that the DC feedback tolerates | `make records-leakage` | runs/leakage |
 | gain error and feedback pole over temperature | `make records-temperature` | runs/temperature |
 | each block's shortest benches at the crossings of the ranges | `make crossings` | doc/crossings.rst |
