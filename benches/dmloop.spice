@@ -5,7 +5,7 @@ laggyrofront differential loop gain
 
 * the top's wiring with tian probes at both ota outputs
 .subckt opened VDD VSS SP SN OUTP OUTN VOP VON
-XAMP VDD VSS SP SN OUTP OUTN SP SN VOP VON IREF IREF chargeamp
+XAMP VDD VSS SP SN OUTP OUTN SP SN VOP VON IREF IREF INJ INJ VSS chargeamp
 .ends opened
 
 vdd vdd 0 dc {vdd}

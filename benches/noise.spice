@@ -5,7 +5,7 @@ laggyrofront input-referred noise
 
 * the top's wiring with a 0 v probe in series with the ota's vin
 .subckt opened VDD VSS SP SN OUTP OUTN VIN
-XAMP VDD VSS SP SN OUTP OUTN VIN SN OUTP OUTN IREF IREF chargeamp
+XAMP VDD VSS SP SN OUTP OUTN VIN SN OUTP OUTN IREF IREF INJ INJ VSS chargeamp
 .ends opened
 
 vdd vdd 0 dc {vdd} pwl(0 {flat*vdd} 10u {vdd})

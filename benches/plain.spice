@@ -6,7 +6,7 @@ laggyrofront in a user's plain deck
 
 vdd vdd 0 dc {vdd}
 vdrive drive 0 dc 0 ac 0
-xdut vdd 0 sp sn outp outn laggyrofront
+xdut vdd 0 sp sn outp outn 0 laggyrofront
 xsensor sp sn drive sensor qcor=20f qquad=0
 clp outp 0 2p
 cln outn 0 2p

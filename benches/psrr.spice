@@ -6,7 +6,7 @@ laggyrofront supply ripple to differential output
 
 vdd vdd 0 dc {vdd} ac 1 pwl(0 {flat*vdd} 10u {vdd})
 vdrive drive 0 dc 0
-xdut vdd 0 sp sn outp outn laggyrofront
+xdut vdd 0 sp sn outp outn 0 laggyrofront
 xsensor sp sn drive sensor qcor=0 qquad=0
 clp outp 0 2p
 cln outn 0 2p

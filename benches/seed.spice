@@ -20,9 +20,9 @@
 + v(xdut.xamp.xrfbp.mid)={seed12} v(xdut.xamp.xrfbn.mid)={seed13} v(xdut.xamp.xprb.gref)={seed14}
 + v(xdut.xamp.xprb.gs)={seed15} v(xdut.xamp.xprb.fr)={seed16} v(xdut.xamp.xprb.sr)={seed17}
 + v(xdut.xamp.xprb.pc)={seed18} v(xdut.xamp.xprb.nd)={seed19} v(xdut.xamp.xprb.et)={seed20}
-+ v(xdut.xamp.xprb.ea)={seed21} v(xdut.xamp.xota.tail)={seed22} v(xdut.xamp.xota.tc)={seed23}
++ v(xdut.xamp.xprb.ea)={seed21} v(xdut.xamp.tail)={seed22} v(xdut.xamp.xota.tc)={seed23}
 + v(xdut.xamp.xota.dp)={seed24} v(xdut.xamp.xota.dn)={seed25} v(xdut.xamp.xota.topn)={seed26}
-+ v(xdut.xamp.xota.topp)={seed27} v(xdut.xamp.xcmfb.cms)={seed28} v(xdut.xamp.xcmfb.vref)={seed29}
++ v(xdut.xamp.xota.topp)={seed27} v(xdut.xamp.xcmfb.cms)={seed28} v(xdut.xamp.vref)={seed29}
 + v(xdut.xamp.xcmfb.ea)={seed30} v(xdut.xamp.xcmfb.etail)={seed31} v(xdut.xamp.xcmfb.et)={seed32}
 + v(xdut.xamp.xref.na)={seed33} v(xdut.xamp.xref.nb)={seed34} v(xdut.xamp.xref.nac)={seed35}
 + v(xdut.xamp.xref.nbc)={seed36} v(xdut.xamp.xref.ra)={seed37} v(xdut.xamp.xref.x2)={seed38}
@@ -36,5 +36,5 @@
 * nodes seeded as they are, in the order of their parameters; none lies inside a drawn cell or the
 * reference's start-up leg
 .control
-set seednodes = ( sp sn outp outn xdut.xamp.vbp xdut.xamp.vcp xdut.xamp.vcn xdut.xamp.vbn xdut.xamp.vcmc xdut.xamp.vpr xdut.xamp.vtune xdut.xamp.vfloor xdut.xamp.xrfbp.mid xdut.xamp.xrfbn.mid xdut.xamp.xprb.gref xdut.xamp.xprb.gs xdut.xamp.xprb.fr xdut.xamp.xprb.sr xdut.xamp.xprb.pc xdut.xamp.xprb.nd xdut.xamp.xprb.et xdut.xamp.xprb.ea xdut.xamp.xota.tail xdut.xamp.xota.tc xdut.xamp.xota.dp xdut.xamp.xota.dn xdut.xamp.xota.topn xdut.xamp.xota.topp xdut.xamp.xcmfb.cms xdut.xamp.xcmfb.vref xdut.xamp.xcmfb.ea xdut.xamp.xcmfb.etail xdut.xamp.xcmfb.et xdut.xamp.xref.na xdut.xamp.xref.nb xdut.xamp.xref.nac xdut.xamp.xref.nbc xdut.xamp.xref.ra xdut.xamp.xref.x2 xdut.xamp.xref.x3 xdut.xamp.xref.y1 xdut.xamp.xbias.np2 xdut.xamp.xbias.np4 xdut.xamp.xbias.nn4 xdut.xamp.xbias.np5 )
+set seednodes = ( sp sn outp outn xdut.xamp.vbp xdut.xamp.vcp xdut.xamp.vcn xdut.xamp.vbn xdut.xamp.vcmc xdut.xamp.vpr xdut.xamp.vtune xdut.xamp.vfloor xdut.xamp.xrfbp.mid xdut.xamp.xrfbn.mid xdut.xamp.xprb.gref xdut.xamp.xprb.gs xdut.xamp.xprb.fr xdut.xamp.xprb.sr xdut.xamp.xprb.pc xdut.xamp.xprb.nd xdut.xamp.xprb.et xdut.xamp.xprb.ea xdut.xamp.tail xdut.xamp.xota.tc xdut.xamp.xota.dp xdut.xamp.xota.dn xdut.xamp.xota.topn xdut.xamp.xota.topp xdut.xamp.xcmfb.cms xdut.xamp.vref xdut.xamp.xcmfb.ea xdut.xamp.xcmfb.etail xdut.xamp.xcmfb.et xdut.xamp.xref.na xdut.xamp.xref.nb xdut.xamp.xref.nac xdut.xamp.xref.nbc xdut.xamp.xref.ra xdut.xamp.xref.x2 xdut.xamp.xref.x3 xdut.xamp.xref.y1 xdut.xamp.xbias.np2 xdut.xamp.xbias.np4 xdut.xamp.xbias.nn4 xdut.xamp.xbias.np5 )
 .endc

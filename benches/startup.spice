@@ -5,7 +5,7 @@ laggyrofront start-up from a supply ramp
 
 * the top's wiring with a 0 v probe in the reference current
 .subckt opened VDD VSS SP SN OUTP OUTN IREFO IREFI
-XAMP VDD VSS SP SN OUTP OUTN SP SN OUTP OUTN IREFO IREFI chargeamp
+XAMP VDD VSS SP SN OUTP OUTN SP SN OUTP OUTN IREFO IREFI INJ INJ VSS chargeamp
 .ends opened
 
 vdd vdd 0 dc {vdd} pwl(0 {flat*vdd} 10u {vdd})

@@ -6,7 +6,7 @@ laggyrofront whole circuit in transient
 
 vdd vdd 0 dc {vdd} pwl(0 {flat*vdd} 10u {vdd})
 vdrive drive 0 dc 0 sin(0 2 31830.99)
-xdut vdd 0 sp sn outp outn laggyrofront
+xdut vdd 0 sp sn outp outn 0 laggyrofront
 xsensor sp sn drive sensor qcor=20f qquad=100f
 clp outp 0 2p
 cln outn 0 2p

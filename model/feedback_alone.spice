@@ -2,9 +2,10 @@
 
 * both pseudo-resistors with their bias chain, wired and loaded as in chargeamp
 .subckt rfb VDD VSS OUTP SP OUTN SN
-XREF VDD VSS IREF cgm_ref
-XBIAS VDD VSS IREF VBP VCP VCN VBN bias
-XPRB VDD VSS IREF VTUNE VFLOOR VPR SETTLE prbias
+XPDI VDD VSS VSS PDB pd_inverter
+XREF VDD VSS IREF VSS PDB cgm_ref
+XBIAS VDD VSS IREF VBP VCP VCN VBN VSS PDB bias
+XPRB VDD VSS IREF VTUNE VFLOOR VPR SETTLE VSS PDB prbias
 XRFBP OUTP SP VTUNE VFLOOR VPR SETTLE VDD VSS pseudo_r
 XRFBN OUTN SN VTUNE VFLOOR VPR SETTLE VDD VSS pseudo_r
 XC5 VBP VSS cparasitic c=30f

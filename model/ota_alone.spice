@@ -4,7 +4,7 @@
 
 * the ota's inputs off the electrodes
 .subckt opened VDD VSS SP SN OUTP OUTN VIN VIP
-XAMP VDD VSS SP SN OUTP OUTN VIN VIP OUTP OUTN IREF IREF chargeamp
+XAMP VDD VSS SP SN OUTP OUTN VIN VIP OUTP OUTN IREF IREF INJ INJ VSS chargeamp
 .ends opened
 
 vdd vdd 0 dc {vdd}

@@ -1,4 +1,4 @@
-.subckt bias VDD VSS IREF VBP VCP VCN VBN
+.subckt bias VDD VSS IREF VBP VCP VCN VBN PD PDB
 
 * reference input
 XMN1 IREF IREF VSS VSS sg13_hv_nmos w=6u l=3u ng=1

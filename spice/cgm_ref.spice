@@ -1,4 +1,4 @@
-.subckt cgm_ref VDD VSS IREF
+.subckt cgm_ref VDD VSS IREF PD PDB
 
 * core, K = 4
 * pmos like the ota's input pair, so the pair's gm tracks 1/R over the corners

@@ -1,13 +1,15 @@
-.subckt chargeamp VDD VSS SP SN OUTP OUTN VIN VIP VOP VON IREFO IREFI
+.subckt chargeamp VDD VSS SP SN OUTP OUTN VIN VIP VOP VON IREFO IREFI INJO INJI PD
 
-* the ota's inputs and outputs and the reference current are ports of their own, so that a probe
-* bench can break them; laggyrofront joins them
+* the ota's inputs and outputs, the reference current and the input common-mode injection are ports
+* of their own, so that a probe bench can break them; laggyrofront joins them
 
-XREF VDD VSS IREFO cgm_ref
-XBIAS VDD VSS IREFI VBP VCP VCN VBN bias
-XPRB VDD VSS IREFI VTUNE VFLOOR VPR SETTLE prbias
-XOTA VDD VSS VIP VIN VOP VON VBP VCP VCN VBN VCMC ota
-XCMFB VDD VSS OUTP OUTN VCMC VBP VCP cmfb
+XPDI VDD VSS PD PDB pd_inverter
+XREF VDD VSS IREFO PD PDB cgm_ref
+XBIAS VDD VSS IREFI VBP VCP VCN VBN PD PDB bias
+XPRB VDD VSS IREFI VTUNE VFLOOR VPR SETTLE PD PDB prbias
+XOTA VDD VSS VIP VIN VOP VON VBP VCP VCN VBN VCMC TAIL ota
+XCMFB VDD VSS OUTP OUTN VCMC VBP VCP VREF PD PDB cmfb
+XICM VDD VSS TAIL SP SN INJO INJI VBP VBN VCN VREF VTUNE VFLOOR VPR icmfb
 
 * feedback
 XCFB SP OUTP SN OUTN VSS cfb_array
@@ -28,4 +30,7 @@ XC10 VTUNE VSS cparasitic c=30f
 XC11 VPR VSS cparasitic c=30f
 XC13 VFLOOR VSS cparasitic c=30f
 XC12 SETTLE VSS cparasitic c=30f
+XC14 INJI VSS cparasitic c=20f
+XC15 PDB VSS cparasitic c=30f
+XC16 TAIL VSS cparasitic c=20f
 .ends chargeamp

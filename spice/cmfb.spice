@@ -1,4 +1,4 @@
-.subckt cmfb VDD VSS VOP VON VCMC VBP VCP
+.subckt cmfb VDD VSS VOP VON VCMC VBP VCP VREF PD PDB
 
 * output sense, 1.3 Mohm a side keeps the differential load light
 * mim bypass holds the sense flat well past the loop's crossover

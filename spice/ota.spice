@@ -1,4 +1,4 @@
-.subckt ota VDD VSS VIP VIN VOP VON VBP VCP VCN VBN VCMC
+.subckt ota VDD VSS VIP VIN VOP VON VBP VCP VCN VBN VCMC TAIL
 
 * tail, 200 uA
 * eighty 4u fingers at 2u like every pmos source give a vdsat of 0.25 V at 80 C, so the source and

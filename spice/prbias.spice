@@ -1,4 +1,4 @@
-.subckt prbias VDD VSS IREF VTUNE VFLOOR VPR SETTLE
+.subckt prbias VDD VSS IREF VTUNE VFLOOR VPR SETTLE PD PDB
 
 * ten microamps from the reference, a copy of the bias block's input diode
 XMN0 VPR IREF VSS VSS sg13_hv_nmos w=6u l=3u ng=1

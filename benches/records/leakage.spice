@@ -9,7 +9,7 @@ laggyrofront charge gain under a dc leakage into each electrode
 
 vdd vdd 0 dc {vdd} pwl(0 {flat*vdd} 10u {vdd})
 vdrive drive 0 dc 0 ac 0
-xdut vdd 0 sp sn outp outn laggyrofront
+xdut vdd 0 sp sn outp outn 0 laggyrofront
 xsensor sp sn drive sensor qcor=20f qquad=0
 ileakp 0 sp dc {leak}
 ileakn 0 sn dc {polarity*leak}

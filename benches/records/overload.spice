@@ -18,7 +18,7 @@ laggyrofront recovery from a burst of twice the output range
 
 vdd vdd 0 dc {vdd} pwl(0 {flat*vdd} 10u {vdd})
 vdrive drive 0 dc 0 sin(0 2 {carrier})
-xdut vdd 0 sp sn outp outn laggyrofront
+xdut vdd 0 sp sn outp outn 0 laggyrofront
 xsensor sp sn drive sensor_records qcor={qcor} qquad={qquad} qburst={qburst}
 + burst_start={burst_start} burst_periods={burst_periods} freq={carrier}
 clp outp 0 2p
@@ -49,12 +49,12 @@ print carrier_hz range_fc burst_period burst_length > timing.txt
 let stop = (burst_start + burst_periods + after)/carrier
 
 save outp outn sp sn vdd xdut.xamp.xref.ra xdut.xamp.settle vshortp#branch vshortn#branch
-+ xdut.xamp.xota.tail xdut.xamp.xota.dp xdut.xamp.xota.dn
++ xdut.xamp.tail xdut.xamp.xota.dp xdut.xamp.xota.dn
 tran 0.1u $&stop 0 $&maxstep
 let idm = i(vshortp)-i(vshortn)
 let vres = v(vdd)-v(xdut.xamp.xref.ra)
 let settle = v(xdut.xamp.settle)
-let tail = v(xdut.xamp.xota.tail)
+let tail = v(xdut.xamp.tail)
 let dp = v(xdut.xamp.xota.dp)
 let dn = v(xdut.xamp.xota.dn)
 wrdata overload.txt outp outn sp sn idm vres settle tail dp dn

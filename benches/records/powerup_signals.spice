@@ -9,7 +9,7 @@ laggyrofront differential output after a power-up with the sensor's signals pres
 
 vdd vdd 0 dc {vdd} pwl(0 {flat*vdd} 10u {vdd})
 vdrive drive 0 dc 0 sin(0 2 {carrier})
-xdut vdd 0 sp sn outp outn laggyrofront
+xdut vdd 0 sp sn outp outn 0 laggyrofront
 xsensor sp sn drive sensor qcor=20f qquad=100f freq={carrier}
 clp outp 0 2p
 cln outn 0 2p

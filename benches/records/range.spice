@@ -17,7 +17,7 @@ laggyrofront output range a side, from a staircase of Coriolis charge
 
 vdd vdd 0 dc {vdd} pwl(0 {flat*vdd} 10u {vdd})
 vdrive drive 0 dc 0 sin(0 2 {carrier})
-xdut vdd 0 sp sn outp outn laggyrofront
+xdut vdd 0 sp sn outp outn 0 laggyrofront
 xsensor sp sn drive sensor_records qcor={qsmall} qquad=0 qjump={qjump} qstep={qstep}
 + first={first} dwell={dwell} freq={carrier}
 clp outp 0 2p

@@ -11,7 +11,7 @@ laggyrofront supply tone sidebands under the full sensor signal
 vsupply supply 0 dc {vdd} pwl(0 {flat*vdd} 10u {vdd})
 vtone vdd supply dc 0 sin(0 {flat*tone} {tone_freq})
 vdrive drive 0 dc 0 sin(0 2 {carrier})
-xdut vdd 0 sp sn outp outn laggyrofront
+xdut vdd 0 sp sn outp outn 0 laggyrofront
 xsensor sp sn drive sensor qcor=20f qquad=100f freq={carrier}
 clp outp 0 2p
 cln outn 0 2p
