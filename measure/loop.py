@@ -1,7 +1,7 @@
 import numpy as np
 
 from measure import MeasureError
-from measure.post import load, parser, run
+from measure.post import F0, load, parser, run
 from measure.wrdata import scale
 from measure.state import require
 
@@ -32,7 +32,9 @@ def crossings(frequency, loop_gain):
     for index in np.flatnonzero(above[:-1] != above[1:]):
         fraction = level[index] / (level[index] - level[index + 1])
         log_frequency = np.log(frequency[index]) + fraction * np.log(frequency[index + 1] / frequency[index])
-        margin = 180 + phase[index] + fraction * (phase[index + 1] - phase[index])
+        # a crossing below a high-pass part of the loop lies at a positive phase, and 180 less its
+        # size is the margin there as it is at a negative one
+        margin = 180 - abs(phase[index] + fraction * (phase[index + 1] - phase[index]))
         found.append((float(np.exp(log_frequency)), float(margin)))
     return found
 
@@ -45,6 +47,12 @@ def phase_margin(frequency, loop_gain):
     return min(found, key=lambda crossing: crossing[1])
 
 
+def carrier_gain(frequency, loop_gain):
+    if not frequency[0] <= F0 <= frequency[-1]:
+        raise MeasureError(f"the sweep from {frequency[0]:.3g} to {frequency[-1]:.3g} Hz misses the carrier")
+    return float(np.exp(np.interp(np.log(F0), np.log(frequency), np.log(np.abs(loop_gain)))))
+
+
 def measure(arguments):
     require(after=("state_ac1.txt", "state_ac2.txt"))
     data = load("loop.txt", ["frequency", "vx1", "vo1", "vx2", "vo2", "it2"])
@@ -55,7 +63,7 @@ def measure(arguments):
     if not np.all(np.isfinite(loop_gain)) or np.any(loop_gain == 0):
         raise MeasureError("the return ratio is zero or infinite at some frequency")
     unity, margin = phase_margin(frequency, loop_gain)
-    return [("pm_deg", margin), ("ugf_mhz", unity / 1e6)]
+    return [("pm_deg", margin), ("ugf_mhz", unity / 1e6), ("t_carrier", carrier_gain(frequency, loop_gain))]
 
 
 def main(argv=None):

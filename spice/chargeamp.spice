@@ -9,7 +9,7 @@ XBIAS VDD VSS IREFI VBP VCP VCN VBN PD PDB bias
 XPRB VDD VSS IREFI VTUNE VFLOOR VPR SETTLE PD PDB prbias
 XOTA VDD VSS VIP VIN VOP VON VBP VCP VCN VBN VCMC TAIL ota
 XCMFB VDD VSS OUTP OUTN VCMC VBP VCP VREF PD PDB cmfb
-XICM VDD VSS TAIL SP SN INJO INJI VBP VBN VCN VREF VTUNE VFLOOR VPR icmfb
+XICM VDD VSS TAIL SP SN INJO INJI VBP VBN VCN VTUNE VFLOOR VPR SETTLE icmfb
 
 * feedback
 XCFB SP OUTP SN OUTN VSS cfb_array

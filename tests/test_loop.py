@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.loop import check_probe, crossings, phase_margin, return_ratio
+from measure.loop import carrier_gain, check_probe, crossings, phase_margin, return_ratio
+from measure.post import F0
 from measure.wrdata import read
 
 CASES = Path(__file__).parent / "cases"
@@ -167,3 +168,46 @@ def test_no_crossing_fails():
     frequency = np.logspace(3, 6, 31)
     with pytest.raises(MeasureError, match="never crosses 1"):
         phase_margin(frequency, three_poles(frequency) * 1e-6)
+
+
+def band_pass(frequency, high_pass=100.0, second_high_pass=None):
+    s = 1j * frequency
+    loop_gain = 40 * (s / high_pass) / (1 + s / high_pass) / (1 + s / 1e5) / (1 + s / 3e7)
+    if second_high_pass is not None:
+        loop_gain = loop_gain * (s / second_high_pass) / (1 + s / second_high_pass)
+    return loop_gain
+
+
+def test_lower_crossing_of_a_band_pass_loop():
+    frequency = np.logspace(-1, 9, 1001)
+    found = crossings(frequency, band_pass(frequency))
+    assert len(found) == 2
+    lower, upper = sorted(found)
+    # one high-pass pole well below the crossing leaves almost 90 degrees
+    assert lower[0] == pytest.approx(100 / 40, rel=0.02)
+    assert lower[1] == pytest.approx(90, abs=2)
+    assert upper[1] < 90
+
+
+def test_two_high_pass_poles_leave_a_thin_lower_margin():
+    frequency = np.logspace(-1, 9, 1001)
+    loop_gain = band_pass(frequency, high_pass=100.0, second_high_pass=100.0)
+    unity, margin = phase_margin(frequency, loop_gain)
+    assert unity < 1e3
+    # two coincident poles at 100 Hz against a gain of 40: the crossing sits near 16 Hz, 161 degrees
+    # of lead, so about 19 degrees of margin, where 180 plus the phase would read 341
+    assert margin == pytest.approx(180 - 2 * np.degrees(np.arctan(100 / unity)), abs=1)
+    assert 10 < margin < 30
+
+
+def test_carrier_gain_reads_the_loop_at_the_carrier():
+    frequency = np.logspace(2, 8, 601)
+    loop_gain = 1e3 / (1 + 1j * frequency / F0)
+    assert carrier_gain(frequency, loop_gain) == pytest.approx(1e3 / np.sqrt(2), rel=1e-3)
+    assert carrier_gain(frequency, 2 * loop_gain) == pytest.approx(2e3 / np.sqrt(2), rel=1e-3)
+
+
+def test_carrier_outside_the_sweep_fails():
+    frequency = np.logspace(5, 8, 31)
+    with pytest.raises(MeasureError, match="misses the carrier"):
+        carrier_gain(frequency, 1e3 / (1 + 1j * frequency / 1e6))
