@@ -143,7 +143,7 @@ def feedback_blocks(folder, frequency):
     columns = ["frequency"] + [
         f"{kind}_{side}"
         for side in ("p", "n")
-        for kind in ("rfb_transfer", "rfb_electrode", "array_transfer", "array_cross", "array_electrode")
+        for kind in ("rfb_transfer", "rfb_electrode", "array_transfer", "array_cross", "array_electrode", "injection")
     ]
     data = read(folder / "feedback.txt", columns)
     same_frequencies(frequency, frequencies_of(data), "the feedback blocks")
@@ -162,6 +162,9 @@ def feedback_blocks(folder, frequency):
         blocks[f"c_cross_{electrode}"] = data[f"array_cross_{side}"].imag / omega
         # the plates' capacitance to vss and to the other side, all of which loads the node
         blocks[f"c_array_ground_{electrode}"] = (data[f"array_electrode_{side}"] - array).imag / omega
+        # the injection pair's common plate carries only the common mode, so for the differential
+        # charge each electrode sees its unit to ground
+        blocks[f"c_injection_{electrode}"] = data[f"injection_{side}"].imag / omega
     return blocks
 
 
@@ -178,7 +181,8 @@ def loop_gain(folder, frequency):
 
 def side_blocks(index, electrode, ota, feedback, wire, loop):
     c_in = ota[f"c_in_{electrode}"][index] + feedback[f"c_array_ground_{electrode}"][index]
-    c_in += feedback[f"c_rfb_ground_{electrode}"][index] + wire[electrode]
+    c_in += feedback[f"c_rfb_ground_{electrode}"][index] + feedback[f"c_injection_{electrode}"][index]
+    c_in += wire[electrode]
     return Blocks(
         e_n=float(ota["e_n"][index]),
         i_n=float(ota["i_n"][index]),

@@ -294,13 +294,14 @@ def loop_data(folder, reversed_probe=False):
 def test_loop(tmp_path, post):
     loop_data(tmp_path)
     values = figures(post("loop", tmp_path, external=True))
-    assert list(values) == ["pm_deg", "ugf_mhz"]
+    assert list(values) == ["pm_deg", "ugf_mhz", "t_carrier"]
     poles = 1e3**2 + 3e6**2
     unity = np.sqrt((np.sqrt(poles**2 + 4 * (1e4**2 - 1) * (1e3 * 3e6) ** 2) - poles) / 2)
     assert abs(two_pole_loop(unity)) == pytest.approx(1, rel=1e-9)
     margin = 180 - np.degrees(np.arctan(unity / 1e3) + np.arctan(unity / 3e6))
     assert values["ugf_mhz"] == pytest.approx(unity / 1e6, rel=2e-3)
     assert values["pm_deg"] == pytest.approx(margin, abs=0.2)
+    assert values["t_carrier"] == pytest.approx(abs(two_pole_loop(F0)), rel=2e-3)
 
 
 def test_loop_failures(tmp_path, post):

@@ -114,8 +114,9 @@ def test_worst_error_picks_either_comparison():
 def test_sensor_values_are_the_bench_sensor():
     text = (ROOT / "benches" / "sensor.spice").read_text()
     assert re.search(r"^\.param rmotion=1\.5meg$", text, re.MULTILINE)
-    for name, value in (("C0P SP 0", "1p"), ("CFTP SP DRIVE", "100f"), ("LMP P1 P2", "25"), ("CMP P2 P3", "1p")):
-        assert re.search(rf"^{name} {value}$", text, re.MULTILINE), name
+    assert re.search(r"^\.subckt sensor .* c0p=1p c0n=1p$", text, re.MULTILINE)
+    for name, value in (("C0P SP 0", "{c0p}"), ("CFTP SP DRIVE", "100f"), ("LMP P1 P2", "25"), ("CMP P2 P3", "1p")):
+        assert re.search(rf"^{re.escape(name)} {re.escape(value)}$", text, re.MULTILINE), name
     sensor = Sensor()
     assert (sensor.c0, sensor.c_ft, sensor.r0, sensor.l_m, sensor.c_m) == (1e-12, 100e-15, 1.5e6, 25.0, 1e-12)
 
@@ -150,13 +151,14 @@ def test_spice_noise_on_other_frequencies_fails(tmp_path):
 def feedback_table(folder, frequency, conductance_p, conductance_n):
     omega = 2 * np.pi * frequency
     columns = {"frequency": frequency}
-    for side, conductance, fb in (("p", conductance_p, 1.0e-12), ("n", conductance_n, 1.1e-12)):
+    for side, conductance, fb, injection in (("p", conductance_p, 1.0e-12, 0.9e-12), ("n", conductance_n, 1.1e-12, 1.2e-12)):
         transfer = conductance + 1j * omega * 0.2e-15
         columns[f"rfb_transfer_{side}"] = transfer
         columns[f"rfb_electrode_{side}"] = transfer + 1j * omega * 0.5e-15
         columns[f"array_transfer_{side}"] = 1j * omega * fb
         columns[f"array_cross_{side}"] = 1j * omega * fb / 1000
         columns[f"array_electrode_{side}"] = 1j * omega * (fb + 10e-15)
+        columns[f"injection_{side}"] = 1j * omega * injection
     write(folder / "feedback.txt", columns)
     for name in ("state_feedback.txt", "state_feedback_ac.txt"):
         (folder / name).write_text("settle = 1.0e-03\nvres = 4.5e-02\n")
@@ -174,6 +176,8 @@ def test_feedback_blocks_keep_their_sides(tmp_path):
     assert found["c_array_ground_sn"] == pytest.approx([10e-15, 10e-15])
     assert found["c_cross_sp"] == pytest.approx([1.0e-15, 1.0e-15])
     assert found["c_cross_sn"] == pytest.approx([1.1e-15, 1.1e-15])
+    assert found["c_injection_sp"] == pytest.approx([0.9e-12, 0.9e-12])
+    assert found["c_injection_sn"] == pytest.approx([1.2e-12, 1.2e-12])
 
 
 def test_feedback_blocks_reject_a_backward_resistor(tmp_path):
