@@ -19,16 +19,20 @@ BLOCKS = {
     "xbias": "bias",
     "xcmfb": "cmfb",
     "xref": "cgm_ref",
+    "xicm": "icmfb",
 }
-JUDGED = {"ota", "bias", "cmfb"}
+JUDGED = {"ota", "bias", "cmfb", "icmfb"}
 
 # Vds lost at the swing extreme of the device's own node, in volts. The tail and the pair's sources
 # follow the 75 mV of common-mode feedthrough at the inputs, and the output cascodes see up to 0.12 V
-# of output swing. Every other node is a bias or folding node, which the loops hold still.
+# of output swing, and the injection amplifier's output moves 0.2 V to carry the 200 fC of
+# feedthrough. Every other node is a bias or folding node, which the loops hold still.
 ALLOWANCE = {
     "xota.xmtc": 0.075,
     "xota.xmcn[12]": 0.12,
     "xota.xmcp[12]": 0.12,
+    "xicm.xmcb": 0.2,
+    "xicm.xmpb": 0.2,
 }
 REQUIRED_MV = 50
 
@@ -194,7 +198,7 @@ def measure(arguments):
 
 
 def main(argv=None):
-    arguments = parser("op", "Worst saturation margin of the OTA, bias and CMFB from op.txt").parse_args(argv)
+    arguments = parser("op", "Worst saturation margin of the OTA, bias, CMFB and input common-mode loop from op.txt").parse_args(argv)
     run("op", measure, arguments)
 
 

@@ -10,12 +10,12 @@ XCS G TAIL cap_cmim w=25.77u l=25.77u
 
 * amplifier against the nmos cascode gate, a level tied to vss that carries no supply ripple, folded
 * so that g sees no miller capacitance
-* tail 10 uA at the bias block's pmos density
+* tail 30 uA at the bias block's pmos density
 XMT ET VBP VDD VDD sg13_hv_pmos w=48u l=2u ng=12
-* wide pair in weak inversion for gm
+* wide pair near weak inversion, 0.28 mS a side at tt
 XMA FA VCN ET ET sg13_hv_pmos w=120u l=0.5u ng=12
 XMB FB G ET ET sg13_hv_pmos w=120u l=0.5u ng=12
-* sinks of 10 uA at the bias block's nmos density, cascodes at 5 uA
+* sinks of 30 uA at the bias block's nmos density, 15 uA through each cascode
 XMSA FA VBN VSS VSS sg13_hv_nmos w=9.6u l=5.25u ng=3
 XMSB FB VBN VSS VSS sg13_hv_nmos w=9.6u l=5.25u ng=3
 XMCA OA VCN FA VSS sg13_hv_nmos w=6u l=1u ng=1
@@ -23,8 +23,8 @@ XMCB INJO VCN FB VSS sg13_hv_nmos w=6u l=1u ng=1
 * mirror, g up takes injo down
 XMPA OA OA VDD VDD sg13_hv_pmos w=24u l=2u ng=6
 XMPB INJO OA VDD VDD sg13_hv_pmos w=24u l=2u ng=6
-* 1.3 Mohm load to the mirror's gate holds the gain near 250 with its pole above the carrier, so the
-* dc loop through the pseudo-resistor below has a single pole
+* 2.6 Mohm load to the mirror's gate, which doubles its conductance, holds the gain near 330 with its
+* pole near 55 kHz, so the dc loop through the pseudo-resistor below has a single pole at its crossing
 XRL INJO OA VSS rhigh w=0.5u l=800u
 
 * dc: the output back onto g through a pseudo-resistor, so the output sits near the reference and the
