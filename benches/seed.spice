@@ -11,8 +11,8 @@
 .param seed11=0 seed12=0 seed13=0 seed14=0 seed15=0 seed16=0 seed17=0 seed18=0 seed19=0 seed20=0 seed21=0 seed22=0
 .param seed23=0 seed24=0 seed25=0 seed26=0 seed27=0 seed28=0 seed29=0 seed30=0 seed31=0 seed32=0 seed33=0 seed34=0
 .param seed35=0 seed36=0 seed37=0 seed38=0 seed39=0 seed40=0 seed41=0 seed42=0 seed43=0 seed44=0 seed45=0 seed46=0
-.param seed47=0 seed48=0 seed49=0 seed50=0 seed51=0 gate0=0 gate1=0 gate2=0 gate3=0 gate4=0 gate5=0 gate6=0 gate7=0
-.param gate8=0 gate9=0 gate10=0 gate11=0
+.param seed47=0 seed48=0 seed49=0 seed50=0 seed51=0 seed52=0 seed53=0 gate0=0 gate1=0 gate2=0 gate3=0 gate4=0
+.param gate5=0 gate6=0 gate7=0 gate8=0 gate9=0 gate10=0 gate11=0 gate12=0 gate13=0 gate14=0 gate15=0
 
 .nodeset v(sp)={seed0} v(sn)={seed1} v(outp)={seed2}
 + v(outn)={seed3} v(xdut.xamp.vbp)={seed4} v(xdut.xamp.vcp)={seed5}
@@ -31,16 +31,18 @@
 + v(xdut.xamp.xbias.np4)={seed42} v(xdut.xamp.xbias.nn4)={seed43} v(xdut.xamp.xbias.np5)={seed44}
 + v(xdut.inj)={seed45} v(xdut.xamp.xicm.g)={seed46} v(xdut.xamp.xicm.oa)={seed47}
 + v(xdut.xamp.xicm.fa)={seed48} v(xdut.xamp.xicm.fb)={seed49} v(xdut.xamp.xicm.et)={seed50}
-+ v(xdut.xamp.xicm.xrg.mid)={seed51}
++ v(xdut.xamp.xicm.xrg.mid)={seed51} v(xdut.xamp.xicm.ref)={seed52} v(xdut.xamp.xicm.xrr.mid)={seed53}
 + v(xdut.xamp.xrfbp.ga)={gate0} v(xdut.xamp.xrfbp.fa)={gate1} v(xdut.xamp.xrfbp.gb)={gate2}
 + v(xdut.xamp.xrfbp.fb)={gate3} v(xdut.xamp.xrfbn.ga)={gate4} v(xdut.xamp.xrfbn.fa)={gate5}
 + v(xdut.xamp.xrfbn.gb)={gate6} v(xdut.xamp.xrfbn.fb)={gate7} v(xdut.xamp.xicm.xrg.ga)={gate8}
 + v(xdut.xamp.xicm.xrg.fa)={gate9} v(xdut.xamp.xicm.xrg.gb)={gate10} v(xdut.xamp.xicm.xrg.fb)={gate11}
++ v(xdut.xamp.xicm.xrr.ga)={gate12} v(xdut.xamp.xicm.xrr.fa)={gate13} v(xdut.xamp.xicm.xrr.gb)={gate14}
++ v(xdut.xamp.xicm.xrr.fb)={gate15}
 + v(xdut.xamp.xprb.t)={vdd}
 + v(xdut.xamp.settle)=0
 
 * nodes seeded as they are, in the order of their parameters; none lies inside a drawn cell or the
 * reference's start-up leg
 .control
-set seednodes = ( sp sn outp outn xdut.xamp.vbp xdut.xamp.vcp xdut.xamp.vcn xdut.xamp.vbn xdut.xamp.vcmc xdut.xamp.vpr xdut.xamp.vtune xdut.xamp.vfloor xdut.xamp.xrfbp.mid xdut.xamp.xrfbn.mid xdut.xamp.xprb.gref xdut.xamp.xprb.gs xdut.xamp.xprb.fr xdut.xamp.xprb.sr xdut.xamp.xprb.pc xdut.xamp.xprb.nd xdut.xamp.xprb.et xdut.xamp.xprb.ea xdut.xamp.tail xdut.xamp.xota.tc xdut.xamp.xota.dp xdut.xamp.xota.dn xdut.xamp.xota.topn xdut.xamp.xota.topp xdut.xamp.xcmfb.cms xdut.xamp.vref xdut.xamp.xcmfb.ea xdut.xamp.xcmfb.etail xdut.xamp.xcmfb.et xdut.xamp.xref.na xdut.xamp.xref.nb xdut.xamp.xref.nac xdut.xamp.xref.nbc xdut.xamp.xref.ra xdut.xamp.xref.x2 xdut.xamp.xref.x3 xdut.xamp.xref.y1 xdut.xamp.xbias.np2 xdut.xamp.xbias.np4 xdut.xamp.xbias.nn4 xdut.xamp.xbias.np5 xdut.inj xdut.xamp.xicm.g xdut.xamp.xicm.oa xdut.xamp.xicm.fa xdut.xamp.xicm.fb xdut.xamp.xicm.et xdut.xamp.xicm.xrg.mid )
+set seednodes = ( sp sn outp outn xdut.xamp.vbp xdut.xamp.vcp xdut.xamp.vcn xdut.xamp.vbn xdut.xamp.vcmc xdut.xamp.vpr xdut.xamp.vtune xdut.xamp.vfloor xdut.xamp.xrfbp.mid xdut.xamp.xrfbn.mid xdut.xamp.xprb.gref xdut.xamp.xprb.gs xdut.xamp.xprb.fr xdut.xamp.xprb.sr xdut.xamp.xprb.pc xdut.xamp.xprb.nd xdut.xamp.xprb.et xdut.xamp.xprb.ea xdut.xamp.tail xdut.xamp.xota.tc xdut.xamp.xota.dp xdut.xamp.xota.dn xdut.xamp.xota.topn xdut.xamp.xota.topp xdut.xamp.xcmfb.cms xdut.xamp.vref xdut.xamp.xcmfb.ea xdut.xamp.xcmfb.etail xdut.xamp.xcmfb.et xdut.xamp.xref.na xdut.xamp.xref.nb xdut.xamp.xref.nac xdut.xamp.xref.nbc xdut.xamp.xref.ra xdut.xamp.xref.x2 xdut.xamp.xref.x3 xdut.xamp.xref.y1 xdut.xamp.xbias.np2 xdut.xamp.xbias.np4 xdut.xamp.xbias.nn4 xdut.xamp.xbias.np5 xdut.inj xdut.xamp.xicm.g xdut.xamp.xicm.oa xdut.xamp.xicm.fa xdut.xamp.xicm.fb xdut.xamp.xicm.et xdut.xamp.xicm.xrg.mid xdut.xamp.xicm.ref xdut.xamp.xicm.xrr.mid )
 .endc

@@ -22,7 +22,7 @@ end
 let shift = v(xdut.xamp.xprb.sr)[last]-v(xdut.xamp.xprb.gref)[last]
 let diode = v(xdut.xamp.xprb.fr)[last]-v(xdut.xamp.xprb.gs)[last]
 let index = 0
-foreach terminal outp sp outn sn xdut.inj xdut.xamp.xicm.g
+foreach terminal outp sp outn sn xdut.inj xdut.xamp.xicm.g xdut.xamp.vcn xdut.xamp.xicm.ref
   let value = v($terminal)[last]-shift
   alterparam gate$&index = $&value
   let value = value+diode

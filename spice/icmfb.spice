@@ -8,12 +8,16 @@ XCIN SN INJI cap_cmim w=25.77u l=25.77u
 * sense: the input pair's sources follow the inputs' common mode, ac-coupled onto g
 XCS G TAIL cap_cmim w=25.77u l=25.77u
 
-* amplifier against the nmos cascode gate, a level tied to vss that carries no supply ripple, folded
-* so that g sees no miller capacitance
+* reference: the nmos cascode gate, a level tied to vss that carries no supply ripple, through a
+* pseudo-resistor onto a copy of g's capacitance, so that the two settle releases leave alike on both
+XRR VCN REF VTUNE VFLOOR VPR SETTLE VDD VSS pseudo_r
+XCR REF VSS cap_cmim w=25.77u l=25.77u
+
+* amplifier, folded so that g sees no miller capacitance
 * tail 30 uA at the bias block's pmos density
 XMT ET VBP VDD VDD sg13_hv_pmos w=48u l=2u ng=12
 * wide pair near weak inversion, 0.28 mS a side at tt
-XMA FA VCN ET ET sg13_hv_pmos w=120u l=0.5u ng=12
+XMA FA REF ET ET sg13_hv_pmos w=120u l=0.5u ng=12
 XMB FB G ET ET sg13_hv_pmos w=120u l=0.5u ng=12
 * sinks of 30 uA at the bias block's nmos density, 15 uA through each cascode
 XMSA FA VBN VSS VSS sg13_hv_nmos w=9.6u l=5.25u ng=3
