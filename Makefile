@@ -95,17 +95,18 @@ records-sideband: $(SETUP)
 	$(PYTHON) -m measure.records sideband doc/sideband.rst "make records-sideband" corners=build/sideband/corners || status=1; \
 	exit $$status
 
-# the datasheet's plots from a sign-off run of the whole amplifier and from the noise record
+# the datasheet's plots from a sign-off run of the whole amplifier and from the noise and electrodes records
 NOISE ?= runs/noise
+ELECTRODES ?= runs/electrodes
 .PHONY: figures
 # set for this target alone, because results gives RUN another meaning and default
 figures: RUN = build/signoff/laggyrofront
 figures: $(PACKAGES)
-	$(PYTHON) -m measure.plots --run $(RUN) --noise $(NOISE) --out doc
+	$(PYTHON) -m measure.plots --run $(RUN) --noise $(NOISE) --electrodes $(ELECTRODES) --out doc
 
 # records outside CI: each writes its call, its values, its table and its small tables into runs/NAME
 # and its printed output into build/records/NAME.log, keeps them when a run fails, and then exits non-zero
-RECORDS := noise range overload powerup leakage temperature
+RECORDS := noise range overload powerup leakage temperature electrodes
 RECORD_CORNERS := tt,ss_cold,ss_hot,ff_hot
 NOISE_CALL := signoff sim signoff/records/noise.toml model --corner $(RECORD_CORNERS) -j 2 --out build/records/noise
 RANGE_CALL := signoff sim signoff/records/range.toml range --corner $(RECORD_CORNERS) -j 2 --out build/records/range
@@ -117,14 +118,19 @@ LEAKAGE_CALL := signoff sim signoff/records/leakage.toml leakage --corner $(RECO
 	-j 2 --out build/records/leakage
 TEMPERATURE_CALL := signoff sim signoff/records/temperature.toml gain --corner tt,ss_hot,ff_hot \
 	--at temp=-40,-20,0,27,50,80 -j 2 --out build/records/temperature
+ELECTRODES_CALL := signoff sim signoff/records/electrodes.toml electrodes --corner tt,ss_cold,ff_hot \
+	--at mismatch=0,1,2,5,10 -j 2 --out build/records/electrodes
+ELECTRODES_NOTE := The mismatch is SN's static capacitance above SP's 1 pF in percent. prediction_db is \
+	C_icm(1+T_icm)/dC0 with cicm_eff_pf of the same run. With equal electrodes (mismatch 0) it is infinite and is not printed.
 
-# $(1) names the record and $(2) is its call; the caller's status turns 1 on any failure
+# $(1) names the record, $(2) is its call and $(3) any more options of its table; the caller's status
+# turns 1 on any failure
 define record_run
 	rm -rf build/records/$(1) runs/$(1); mkdir -p build/records/$(1) runs/$(1); \
 	echo "$(2)" > runs/$(1)/command; echo "$(2)"; \
 	$(2) > build/records/$(1).log 2>&1 || status=1; \
 	cp build/records/$(1)/spec/values.csv runs/$(1)/ || status=1; \
-	$(PYTHON) -m measure.record_table runs/$(1) "make records-$(1)" --build build/records/$(1) || status=1
+	$(PYTHON) -m measure.record_table runs/$(1) "make records-$(1)" --build build/records/$(1) $(3) || status=1
 endef
 
 # $(1) names the record and $(2) its bench; every table that a run wrote, as runs/NAME/RUN_FILE
@@ -183,6 +189,12 @@ records-leakage:
 records-temperature:
 	@status=0; \
 	$(call record_run,temperature,$(TEMPERATURE_CALL)); \
+	exit $$status
+
+# the datasheet's plot reads runs/electrodes/runs.csv
+records-electrodes:
+	@status=0; \
+	$(call record_run,electrodes,$(ELECTRODES_CALL),--note "$(ELECTRODES_NOTE)"); \
 	exit $$status
 
 layout: $(GDS)

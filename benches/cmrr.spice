@@ -1,48 +1,10 @@
 laggyrofront common-mode charge rejection
-.include spice/ota.spice
-.include spice/chargeamp.spice
-.include spice/laggyrofront.spice
-.include benches/sensor.spice
+.include benches/rejection.spice
 
-vdd vdd 0 dc {vdd} pwl(0 {flat*vdd} 10u {vdd})
-vdrive drive 0 dc 0 ac 0
-xdut vdd 0 sp sn outp outn 0 laggyrofront
-xsensor sp sn drive sensor qcor=20f qquad=0
-clp outp 0 2p
-cln outn 0 2p
-
-.include benches/seed.spice
-.include benches/seedrun.spice
+.param c0n=1p
 
 .control
-* 20 fC antiphase a side gives q_dm = 40 fC
-op
-let vres = v(vdd)-v(xdut.xamp.xref.ra)
-let settle = v(xdut.xamp.settle)
-print sp sn outp outn vres settle > state.txt
-ac lin 1 31830.99 31830.99
-let vd_dm = v(outp)-v(outn)
-
-* the first ac analysis solved its own operating point; solved again from there, it must be the
-* intended state, which measure.state checks
-op
-let vres = v(vdd)-v(xdut.xamp.xref.ra)
-let settle = v(xdut.xamp.settle)
-print sp sn outp outn vres settle > state_ac1.txt
-
-* 0.4 V on the 100 fF feedthrough adds q_cm = 40 fC, taken out by superposition
-alter @vdrive[acmag] = 0.4
-ac lin 1 31830.99 31830.99
-let vd_cm = v(outp)-v(outn)-ac1.vd_dm
-
-let cmrr_db = 20*log10(mag(ac1.vd_dm)/mag(ac2.vd_cm))
+let cmrr_db = ac2.rejection_db
 print cmrr_db
-
-* the second ac analysis solved its own operating point; solved again from there, it must be the
-* intended state, which measure.state checks
-op
-let vres = v(vdd)-v(xdut.xamp.xref.ra)
-let settle = v(xdut.xamp.settle)
-print sp sn outp outn vres settle > state_ac2.txt
 .endc
 .end

@@ -170,7 +170,10 @@ simulated from their extracted layouts, except where another run is named.
        loses the attenuation that DR8 counted.
      - the 60 dB goal out of reach as planned
      - A row of at least 50 dB with 1.00 and 1.05 pF electrodes, and the matched cmrr row keeps its margin.
-     - No test yet: not built (open list, input_cm_loop).
+     - The cmrr_c0 row at every corner and over the 30 tt samples, and ``make records-electrodes``
+       (runs/electrodes). The loop is a first cut that still loses the operating point at ss_cold and in
+       some tt samples (design failures page, "No operating point at ss_cold with the first input
+       common-mode loop").
    * - R1
      - The first pseudo-resistor measured 17 Gohm at ff_hot, 2.5 Tohm at tt and over 1 Pohm at
        ss_cold, so without the benches' helpers the inputs sat 0.40 to 0.58 V below the outputs, and

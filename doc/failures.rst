@@ -619,3 +619,52 @@ the three rows stay out of the design, and the open list keeps them with the fig
 path whose power-up is as robust as the design's, a detector that also sees a window held past its
 threshold, and a shifter whose drift onset passes the 1 % point are what the rows need. The branch
 commits are not kept in main.
+
+
+Shared cmrr deck moved the cmrr figures
+---------------------------------------
+
+The cmrr bench and the new cmrr_c0 bench share their deck, ``benches/rejection.spice``. In the first
+version each bench placed its own sensor, after the loads and the seed. At tt without mismatch cmrr
+then read 153.4483 dB against 153.4498 dB, and SP sat 0.64 uV higher in all three printed states,
+because ngspice's solution depends on the order of the elements. Fix: the sensor stays where the cmrr
+bench had it, inside the shared deck, and each bench sets SN's static capacitance as the parameter
+c0n. The flattened cmrr deck then differs from the old one in the sensor's line and the print only,
+and cmrr_db and the three states agree to every printed digit (``signoff sim`` of both decks at tt
+with ``--samples 0``).
+
+Mismatch samples run in place of a nominal run
+----------------------------------------------
+
+``signoff sim signoff/laggyrofront.toml cmrr --corner tt`` ran the row's 30 mismatch samples, because
+the cmrr row has ``samples = 30``, and ``--corner ss_cold,ss_hot,ff_hot`` ran them at ss_cold as well.
+Fix: a nominal run of the cmrr or cmrr_c0 bench passes ``--samples 0``.
+
+No operating point at ss_cold with the first input common-mode loop
+-------------------------------------------------------------------
+
+With the first cut of icmfb (commit 3fda53f), the cmrr_c0 bench read 68.85 dB at tt, 68.72 dB at
+ss_hot and 68.00 dB at ff_hot (``signoff sim`` with ``--samples 0``, schematic with ota_pair and
+cfb_array extracted), but at ss_cold ngspice fell back to a transient operating point that
+ended in the settle mode (SETTLE at 3.0 V), and the state check failed the run. The unchanged cmrr,
+gain and psrr benches fail in the same way at ss_cold on that commit, so the cause lies in the
+design and not in the bench. Seeding icmfb's nodes from the power-up as well, including the gates of
+its pseudo-resistor, did not recover the point (a copy of the ss_cold run deck).
+
+The tt mismatch runs lose samples too. In the cmrr_c0 run 4 of 30 samples gave no figure. The
+operating point of samples 1, 8 and 16 ended with "Transient op failed, timestep too small", and the
+power-up of sample 5 stopped with "timestep too small" at the reference's node NA 12 us in. In the
+cmrr run of the same commit 5 of 30 failed. Sample 1 fell back to a transient operating point,
+samples 5 and 16 failed as samples 1, 8 and 16 of cmrr_c0 did, and the power-ups of samples 3 and 27
+stopped at NA, 0.63 ms and 13 us in. The electrodes record lost all five ss_cold runs, four to the
+transient fallback and the run at 2 % to "timestep too small" at NA 4 us into its power-up. Not fixed here: icmfb is still being sized, and the posts fail every such run,
+so no figure of a wrong state is reported.
+
+Prediction row left unmeasured by the runs with equal electrodes
+----------------------------------------------------------------
+
+The first configuration of ``make records-electrodes`` held the prediction C_icm(1+T_icm)/ΔC0 as a
+stretch row. The runs with equal electrodes print no prediction, so signoff reported the row "not
+measured" and left it out of values.csv, where the plot could not find it. Fix: prediction_db is
+printed only. ``measure/record_table.py`` now writes every figure of every run to the record's
+runs.csv as well, and the electrodes plot reads that file.

@@ -20,11 +20,12 @@ from PIL import Image
 from measure import MeasureError
 from measure.loop import check_probe, return_ratio
 from measure.post import F0
+from measure.record_table import COMPLETED
 from measure.records import config_files, read_text
 from measure.state import FALLBACK, check_state, read_state
 from measure.wrdata import read, scale
 
-PLOTS = ("gain", "noise", "cmrr", "startup", "loops")
+PLOTS = ("gain", "noise", "cmrr", "startup", "loops", "electrodes")
 TYPICAL = "tt"
 TIMESTEP = "timestep too small"
 SIZE = (8, 5)
@@ -37,6 +38,8 @@ STARTUP_COLUMNS = ["time", "vres", "iref", "vcm", "vdd", "vd", "sp", "sn", "sett
 LOOP_COLUMNS = ["frequency", "vx1", "vo1", "vx2", "vo2", "it2"]
 # the state of the operating point, and the state after each of two ac analyses
 LOOP_STATES = ("state.txt", "state_ac1.txt", "state_ac2.txt")
+ELECTRODES_BENCH = "electrodes"
+ELECTRODES_COLUMNS = ["bench", "corner", "mismatch", "cmrr_c0_db", "prediction_db", "dc0_pct", "result"]
 
 # V/C to mV/fC
 MV_PER_FC = 1e-12
@@ -165,6 +168,55 @@ def read_samples(run, row, corner, count):
         raise MeasureError(f"{path} holds {len(found)} {row} values of {corner} samples, not {count}"
                            + (f" (sample {absent[0]} is absent)" if absent else ""))
     return found
+
+
+def read_electrodes(folder):
+    """Each corner's mismatch in percent, rejection and prediction, from the record's runs.csv."""
+    path = Path(folder) / "runs.csv"
+    found = {}
+    try:
+        with open(path, newline="") as handle:
+            reader = csv.DictReader(handle)
+            missing = [name for name in ELECTRODES_COLUMNS if name not in (reader.fieldnames or [])]
+            if missing:
+                raise MeasureError(f"{path} lacks column {', '.join(missing)}")
+            for number, record in enumerate(reader, start=2):
+                if record["bench"] != ELECTRODES_BENCH:
+                    continue
+                where = f"{path} line {number}"
+                label = f"{record['corner']} mismatch={record['mismatch']}"
+                if record["result"] != COMPLETED:
+                    raise MeasureError(f"{where}: the run at {label} failed: {record['result']}")
+                try:
+                    mismatch, rejection, measured = (float(record[name]) for name in ("mismatch", "cmrr_c0_db", "dc0_pct"))
+                    prediction = float(record["prediction_db"]) if record["prediction_db"] else math.inf
+                except ValueError:
+                    raise MeasureError(f"{where} holds a figure that is not a number") from None
+                finite = all(math.isfinite(value) for value in (mismatch, rejection, measured)) and not math.isnan(prediction)
+                if not finite or mismatch < 0:
+                    raise MeasureError(f"{where} holds a negative mismatch or a figure that is not finite")
+                # the deck's own capacitance difference, so a sweep that did not reach the sensor fails
+                if abs(measured - mismatch) > 1e-6 * max(1.0, mismatch):
+                    raise MeasureError(f"{where}: the sensor's mismatch is {measured:g} %, not the swept {mismatch:g} %")
+                if (mismatch == 0) != math.isinf(prediction):
+                    raise MeasureError(f"{where}: a prediction must be printed at every mismatch but 0, and only there is none")
+                runs = found.setdefault(record["corner"], {})
+                if mismatch in runs:
+                    raise MeasureError(f"{where}: {label} appears twice")
+                runs[mismatch] = (rejection, prediction)
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+
+    if not found:
+        raise MeasureError(f"{path} holds no {ELECTRODES_BENCH} run")
+    curves = {}
+    for corner, runs in found.items():
+        if not any(mismatch > 0 for mismatch in runs):
+            raise MeasureError(f"{path}: {corner} has no run with mismatched electrodes")
+        mismatch = np.array(sorted(runs))
+        rejection, prediction = (np.array([runs[value][index] for value in mismatch]) for index in (0, 1))
+        curves[corner] = (mismatch, rejection, prediction)
+    return curves
 
 
 def read_startup(folder):
@@ -296,6 +348,27 @@ def draw_cmrr(samples, corner, limit, path):
     save(figure, path)
 
 
+def draw_electrodes(curves, corners, limit, path):
+    color = colors(corners)
+    figure, axes = pyplot.subplots(figsize=SIZE, layout="constrained")
+    for corner, (mismatch, rejection, prediction) in curves:
+        shown = np.isfinite(prediction)
+        axes.plot(mismatch, rejection, "o-", color=color[corner["name"]])
+        axes.plot(mismatch[shown], prediction[shown], "x--", color=color[corner["name"]])
+    axes.axhline(limit, color="0.3", linestyle=":")
+    axes.xaxis.set_major_locator(FixedLocator(sorted({value for _, (mismatch, _, _) in curves for value in mismatch})))
+    axes.set_xlabel("electrode mismatch ΔC0, SN above SP (% of C0 = 1 pF)")
+    axes.set_ylabel("common-mode charge rejection (dB)")
+    axes.grid(True, alpha=0.4)
+
+    handles = [Line2D([], [], color=color[corner["name"]], label=corner_label(corner)) for corner, _ in curves]
+    handles += [Line2D([], [], color="black", marker="o", label="simulated"),
+                Line2D([], [], color="black", marker="x", linestyle="--", label="prediction C_icm(1+T_icm)/ΔC0"),
+                Line2D([], [], color="0.3", linestyle=":", label=f"cmrr_c0 limit {limit:g} dB")]
+    axes.legend(handles=handles, loc="upper right", fontsize="small")
+    save(figure, path)
+
+
 def draw_startup(data, corner, path):
     time = data["time"]
     shown = time > 0
@@ -357,6 +430,19 @@ def prepare(name, arguments, corners, rows):
         curves = [(corner, read_noise(Path(arguments.noise) / f"{corner['name']}.csv")) for corner in corners]
         return lambda: draw_noise(curves, corners, out)
 
+    if name == "electrodes":
+        if not arguments.electrodes:
+            raise MeasureError("the electrodes plot needs --electrodes")
+        row = rows.get("cmrr_c0")
+        if row is None or "min" not in row:
+            raise MeasureError(f"{arguments.config} has no cmrr_c0 row with a min")
+        found = read_electrodes(arguments.electrodes)
+        unknown = sorted(set(found) - {corner["name"] for corner in corners})
+        if unknown:
+            raise MeasureError(f"{arguments.electrodes} holds corner {unknown[0]}, which {arguments.config} does not name")
+        curves = [(corner, found[corner["name"]]) for corner in corners if corner["name"] in found]
+        return lambda: draw_electrodes(curves, corners, row["min"], out)
+
     if not arguments.run:
         raise MeasureError(f"the {name} plot needs --run")
     if name == "gain":
@@ -382,10 +468,11 @@ def prepare(name, arguments, corners, rows):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.plots",
-                                     description="Draws the datasheet's plots from a sign-off run and the noise record")
+                                     description="Draws the datasheet's plots from a sign-off run and two records")
     parser.add_argument("plots", nargs="*", metavar="PLOT", help=f"any of {', '.join(PLOTS)}; all when none is named")
     parser.add_argument("--run", help="sign-off run folder of the whole amplifier, for gain, cmrr, startup and loops")
     parser.add_argument("--noise", help="noise record folder with one CSV a corner, for noise")
+    parser.add_argument("--electrodes", help="electrodes record folder with its runs.csv, for electrodes")
     parser.add_argument("--config", default="signoff/laggyrofront.toml", help="configuration that names the corners and limits")
     parser.add_argument("--out", default="doc", help="folder for the PNG files")
     arguments = parser.parse_args(argv)

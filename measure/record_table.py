@@ -266,7 +266,14 @@ def judged_figures(runs, call, rows, values):
             runs[(row["bench"], name)] = (figures | {row["quantity"]: value}, reason)
 
 
-def table(record, target, source, runs, call, command, rows, values):
+def write_runs(path, header, entries):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(header)
+        writer.writerows(entries)
+
+
+def table(record, target, source, runs, call, command, rows, values, note=None):
     order = expected_runs(call)
     lines = [
         f"Made by `{target}` from {source}. The call was",
@@ -288,20 +295,30 @@ def table(record, target, source, runs, call, command, rows, values):
         summary.append(row_line(row, values.get(row["name"], []), printed, len(mine)))
     lines += [markdown(["Row", "Figure", "Limit", "Worst", "Where", "Least", "Greatest", "Unit", "Status"], summary), ""]
 
+    # every figure again at full precision in runs.csv, for the plots
     failed = 0
+    sweeps = [name for name, _ in call["sweeps"]]
+    every = [row["quantity"] for row in rows] + [figure for figures, _ in runs.values() for figure in figures]
+    every = list(dict.fromkeys(every))
+    full = []
     for bench in call["benches"]:
         mine = [(corner, changes, name) for each, corner, changes, name in order if each == bench]
         wanted = [row["quantity"] for row in rows if row["bench"] == bench]
         names = list(dict.fromkeys(wanted + [figure for _, _, name in mine for figure in runs.get((bench, name), ({}, None))[0]]))
-        sweeps = [name for name, _ in call["sweeps"]]
         entries = []
         for corner, changes, name in mine:
             figures, reason = runs.get((bench, name), ({}, "the record keeps nothing of this run"))
             failed += reason is not None
-            entries.append([corner, *(f"{value:g}" if isinstance(value, float) else value for _, value in changes),
-                            *(number(figures[figure]) if figure in figures else "" for figure in names), reason or COMPLETED])
+            swept = [f"{value:g}" if isinstance(value, float) else value for _, value in changes]
+            shown = [number(figures[figure]) if figure in figures else "" for figure in names]
+            entries.append([corner, *swept, *shown, reason or COMPLETED])
+            kept = [repr(figures[figure]) if figure in figures else "" for figure in every]
+            full.append([bench, corner, *swept, *kept, reason or COMPLETED])
         lines += [f"## Runs of {bench}", "", markdown(["Corner", *sweeps, *names, "Result"], entries), ""]
+    if note:
+        lines += [note, ""]
     (Path(record) / "table.md").write_text("\n".join(lines))
+    write_runs(Path(record) / "runs.csv", ["bench", "corner", *sweeps, *every, "result"], full)
     return failed
 
 
@@ -311,6 +328,7 @@ def main(argv=None):
     arguments.add_argument("record", help="the record's folder under runs/, with its command and values.csv")
     arguments.add_argument("target", help="the make target that runs the record")
     arguments.add_argument("--build", metavar="FOLDER", help="signoff's output folder of the call, beside its printed output FOLDER.log")
+    arguments.add_argument("--note", help="a paragraph placed under the tables")
     options = arguments.parse_args(argv)
     try:
         command = read_text(Path(options.record) / "command")
@@ -322,7 +340,7 @@ def main(argv=None):
         else:
             runs, source = saved_runs(options.record, call), "signoff's values and the runs' own summaries that this folder keeps"
         judged_figures(runs, call, rows, values)
-        failed = table(options.record, options.target, source, runs, call, command, rows, values)
+        failed = table(options.record, options.target, source, runs, call, command, rows, values, options.note)
     except (MeasureError, OSError) as error:
         print(f"measure.record_table: {error}", file=sys.stderr)
         sys.exit(1)

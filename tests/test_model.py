@@ -114,7 +114,8 @@ def test_worst_error_picks_either_comparison():
 def test_sensor_values_are_the_bench_sensor():
     text = (ROOT / "benches" / "sensor.spice").read_text()
     assert re.search(r"^\.param rmotion=1\.5meg$", text, re.MULTILINE)
-    for name, value in (("C0P SP 0", "1p"), ("CFTP SP DRIVE", "100f"), ("LMP P1 P2", "25"), ("CMP P2 P3", "1p")):
+    assert re.search(r"^\.subckt sensor .* c0p=1p c0n=1p$", text, re.MULTILINE)
+    for name, value in (("C0P SP 0", "{c0p}"), ("CFTP SP DRIVE", "100f"), ("LMP P1 P2", "25"), ("CMP P2 P3", "1p")):
         assert re.search(rf"^{name} {value}$", text, re.MULTILINE), name
     sensor = Sensor()
     assert (sensor.c0, sensor.c_ft, sensor.r0, sensor.l_m, sensor.c_m) == (1e-12, 100e-15, 1.5e6, 25.0, 1e-12)

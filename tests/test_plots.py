@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.plots import configuration, ranked, read_gain, read_loop, read_noise, read_samples, read_startup
+from measure.plots import configuration, ranked, read_electrodes, read_gain, read_loop, read_noise, read_samples, read_startup
 from measure.wrdata import write
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -139,6 +139,7 @@ def test_configuration_names_corners_and_limit(monkeypatch):
     corners, rows = configuration("signoff/laggyrofront.toml")
     assert [corner["name"] for corner in corners] == ["tt", "ss_cold", "ss_hot", "ff_hot"]
     assert (rows["cmrr"]["min"], rows["cmrr"]["samples"]) == (40, 30)
+    assert (rows["cmrr_c0"]["min"], rows["cmrr_c0"]["samples"]) == (50, 30)
 
 
 def test_noise_case_reads():
@@ -213,3 +214,78 @@ def test_missing_corner_draws_nothing(tmp_path):
     assert len(result.stderr.strip().splitlines()) == 1
     assert "ss_hot.csv" in result.stderr
     assert not (tmp_path / "out" / "noise.png").exists()
+
+
+ELECTRODES_HEADER = "bench,corner,mismatch,cmrr_c0_db,cicm_eff_pf,dc0_pct,prediction_db,release,input_offset_mv,result"
+
+
+def electrodes_run(corner, mismatch, rejection, prediction, measured=None, result="completed"):
+    measured = mismatch if measured is None else measured
+    return f"electrodes,{corner},{mismatch:g},{rejection},138.4,{measured},{prediction},0.00078,3.35,{result}"
+
+
+def electrodes_record(folder, lines):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "runs.csv").write_text("\n".join([ELECTRODES_HEADER, *lines]) + "\n")
+    return folder
+
+
+GOOD_ELECTRODES = [
+    electrodes_run("ff_hot", 5, 68.0, 68.1),
+    electrodes_run("tt", 10, 62.8, 62.8),
+    electrodes_run("tt", 0, 153.4, ""),
+    electrodes_run("ff_hot", 0, 140.2, ""),
+    electrodes_run("tt", 1, 82.8, 82.9),
+]
+
+
+def test_electrodes_curves_in_order_of_mismatch(tmp_path):
+    curves = read_electrodes(electrodes_record(tmp_path, GOOD_ELECTRODES))
+    assert set(curves) == {"tt", "ff_hot"}
+    mismatch, rejection, prediction = curves["tt"]
+    assert list(mismatch) == [0, 1, 10]
+    assert list(rejection) == [153.4, 82.8, 62.8]
+    assert np.isinf(prediction[0]) and list(prediction[1:]) == [82.9, 62.8]
+    assert list(curves["ff_hot"][1]) == [140.2, 68.0]
+
+
+@pytest.mark.parametrize(
+    "lines, reason",
+    [
+        (GOOD_ELECTRODES + [electrodes_run("ss_cold", 1, "", "", result="no operating point")], "failed: no operating point"),
+        (GOOD_ELECTRODES + [electrodes_run("ss_cold", 2, 70, 71, measured=0)], "mismatch is 0 %, not the swept 2 %"),
+        (GOOD_ELECTRODES + [electrodes_run("ss_cold", 0, 150, 300)], "only there is none"),
+        (GOOD_ELECTRODES + [electrodes_run("ss_cold", 5, 68, "")], "only there is none"),
+        (GOOD_ELECTRODES + [electrodes_run("tt", 10, 62.9, 62.9)], "tt mismatch=10 appears twice"),
+        (GOOD_ELECTRODES + [electrodes_run("ss_cold", 5, "high", 68)], "not a number"),
+        (GOOD_ELECTRODES + [electrodes_run("ss_cold", 5, "nan", 68)], "not finite"),
+        (GOOD_ELECTRODES + [electrodes_run("ss_cold", 0, 150, "")], "ss_cold has no run with mismatched electrodes"),
+        ([], "holds no electrodes run"),
+    ],
+)
+def test_failed_or_garbled_electrodes_record_fails(tmp_path, lines, reason):
+    with pytest.raises(MeasureError, match=reason):
+        read_electrodes(electrodes_record(tmp_path, lines))
+
+
+def test_electrodes_record_lacking_a_column_or_a_file_fails(tmp_path):
+    (tmp_path / "runs.csv").write_text("bench,corner,mismatch,cmrr_c0_db,dc0_pct,result\n")
+    with pytest.raises(MeasureError, match="lacks column prediction_db"):
+        read_electrodes(tmp_path)
+    with pytest.raises(MeasureError, match="cannot read"):
+        read_electrodes(tmp_path / "none")
+
+
+def test_electrodes_plot_end_to_end(tmp_path):
+    record = electrodes_record(tmp_path / "electrodes", GOOD_ELECTRODES)
+    (tmp_path / "out").mkdir()
+    result = plots("--electrodes", record, "--out", tmp_path / "out", "electrodes")
+    assert result.returncode == 0, result.stderr
+    image = (tmp_path / "out" / "electrodes.png").read_bytes()
+    assert struct.unpack(">II", image[16:24]) == (800, 500)
+    assert len(image) < 100_000
+
+    electrodes_record(tmp_path / "electrodes", GOOD_ELECTRODES + [electrodes_run("tt_hot", 1, 80, 80)])
+    result = plots("--electrodes", record, "--out", tmp_path / "out", "electrodes")
+    assert result.returncode != 0
+    assert "corner tt_hot" in result.stderr

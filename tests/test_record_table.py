@@ -1,3 +1,5 @@
+import csv
+
 import pytest
 
 from measure import MeasureError
@@ -108,6 +110,21 @@ def test_failed_runs_keep_their_figures_and_reasons(tmp_path, capsys):
     assert rows["excursion"]["Status"].startswith("printed by 3 of 4 runs, not judged")
     assert rows["end_state"]["Worst"] == "0"
     assert "not measured" not in text
+
+
+def test_runs_csv_keeps_every_figure_at_full_precision(tmp_path):
+    code, text = made(record(tmp_path), "--build", str(build(tmp_path, (120.123456789, 730.25, 95.0, 88.0))),
+                      "--note", "No excursion is printed where the build stopped.")
+    assert code == 1
+    assert text.rstrip().endswith("No excursion is printed where the build stopped.")
+    with open(tmp_path / "runs" / "burst" / "runs.csv", newline="") as handle:
+        runs = {(row["corner"], row["leak"]): row for row in csv.DictReader(handle)}
+    assert len(runs) == 4
+    assert runs[("a", "1e-13")]["excursion_mv"] == "120.123456789"
+    assert runs[("a", "1e-13")]["result"] == "completed"
+    assert runs[("b_cold", "1e-13")]["excursion_mv"] == ""
+    assert runs[("b_cold", "1e-13")]["result"] == "ngspice (line 88): .nodeset syntax error."
+    assert {row["bench"] for row in runs.values()} == {"burst"}
 
 
 def test_worst_is_the_value_nearest_its_limit_in_either_order(tmp_path):

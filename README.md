@@ -102,12 +102,13 @@ each naming its command:
 | input DC settling after power-up, and the differential offset that the release leaves with signals present, every corner | `make records-powerup` | runs/powerup |
 | largest input leakage that the DC feedback tolerates | `make records-leakage` | runs/leakage |
 | gain error and feedback pole over temperature | `make records-temperature` | runs/temperature |
+| common-mode charge rejection against the electrodes' mismatch, with its prediction from the input common-mode capacitance | `make records-electrodes` | runs/electrodes |
 | each block's shortest benches at the crossings of the ranges | `make crossings` | doc/crossings.rst |
 | cmrr, psrr and gain mismatch samples beyond tt | `make records-mismatch` | doc/mismatch.rst |
 | a supply tone under the full signal | `make records-sideband` | doc/sideband.rst |
 | operating point of every device | `make op` | doc/operating_point.rst |
 
-`make -k -j 3 records` runs the first six, three at a time. The overload record fails at every
+`make -k -j 3 records` runs the first seven, three at a time. The overload record fails at every
 corner: after the burst the inputs sit 0.9 to 1.4 V high and take more than a second to return
 (design failures page, "Inputs pumped up by an overload"). The datasheet, `doc/datasheet.rst`, gives the figures of every
 record with its plots.
@@ -166,13 +167,14 @@ Every recipe puts `build/venv/bin` first on PATH, so the posts that signoff star
     make crossings         # each block's shortest benches at the crossings of the ranges, doc/crossings.rst
     make records-mismatch  # cmrr, psrr and gain mismatch samples beyond tt, doc/mismatch.rst
     make records-sideband  # a supply tone under the full signal, doc/sideband.rst
-    make -k -j 3 records   # the six records of runs/, each with its command
-    make figures           # the datasheet's plots, from the last signoff run and runs/noise
+    make -k -j 3 records   # the seven records of runs/, each with its command
+    make figures           # the datasheet's plots, from the last signoff run, runs/noise and runs/electrodes
 
 The records and figures are made outside CI; each page or folder is written by its target and
 names its runs. Each record's `runs/NAME/table.md` is written by `measure/record_table.py` from what
 the runs printed. It gives every figure of every run, per corner and per swept value, and the reason
 for each run that failed, since signoff's own table leaves a row unmeasured when any run of it fails.
+`runs/NAME/runs.csv` holds the same figures at full precision, for the electrodes plot.
 
 ## Tools
 
