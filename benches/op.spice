@@ -24,7 +24,7 @@ print sp sn outp outn vres settle > state.txt
 echo device ctype sdint vds vdss vgs vth ids gm > op.txt
 
 * pmos
-foreach device xota.xmt xota.xmtc xota.xmps1 xota.xmcp1 xota.xmps2 xota.xmcp2 xbias.xmp2 xbias.xmp2c xbias.xmp3 xbias.xmp4 xbias.xmp4c xbias.xmp5 xbias.xmp5c xcmfb.xmt xcmfb.xmtc xcmfb.xma xcmfb.xmb xref.xmp1 xref.xmp2 xref.xmp1c xref.xmp2c xref.xmp3 xref.xmp3c xref.xms3
+foreach device xota.xmt xota.xmtc xota.xmps1 xota.xmcp1 xota.xmps2 xota.xmcp2 xbias.xmp2 xbias.xmp2c xbias.xmp3 xbias.xmp4 xbias.xmp4c xbias.xmp5 xbias.xmp5c xcmfb.xmt xcmfb.xmtc xcmfb.xma xcmfb.xmb xref.xmp1 xref.xmp2 xref.xmp1c xref.xmp2c xref.xmp3 xref.xmp3c xref.xms3 xbias.xmpdp xbias.xmpdc xcmfb.xmpdr xref.xmpda xref.xmpds
   unlet ctype sdint vds vdss vgs vth ids gm
   let ctype = @n.xdut.xamp.{$device}.nsg13_hv_pmos[ctype]
   let sdint = @n.xdut.xamp.{$device}.nsg13_hv_pmos[sdint]
@@ -38,7 +38,7 @@ foreach device xota.xmt xota.xmtc xota.xmps1 xota.xmcp1 xota.xmps2 xota.xmcp2 xb
 end
 
 * nmos
-foreach device xota.xmsn1 xota.xmsn2 xota.xmsp1 xota.xmsp2 xota.xmcn1 xota.xmcn2 xbias.xmn1 xbias.xmn2 xbias.xmn3 xbias.xmn4c xbias.xmn4 xbias.xmn5 xcmfb.xmda xcmfb.xmdb xref.xmn2 xref.xmn2c xref.xmn1 xref.xmn1c xref.xms2 xref.xms1
+foreach device xota.xmsn1 xota.xmsn2 xota.xmsp1 xota.xmsp2 xota.xmcn1 xota.xmcn2 xbias.xmn1 xbias.xmn2 xbias.xmn3 xbias.xmn4c xbias.xmn4 xbias.xmn5 xcmfb.xmda xcmfb.xmdb xref.xmn2 xref.xmn2c xref.xmn1 xref.xmn1c xref.xms2 xref.xms1 xbias.xmpdi xbias.xmpdn xbias.xmpdk xcmfb.xmpdv xcmfb.xmpdp xcmfb.xmpdn xref.xmpdb xref.xmpdu
   unlet ctype sdint vds vdss vgs vth ids gm
   let ctype = @n.xdut.xamp.{$device}.nsg13_hv_nmos[ctype]
   let sdint = @n.xdut.xamp.{$device}.nsg13_hv_nmos[sdint]

@@ -33,6 +33,10 @@
 + v(xdut.xamp.xrfbn.gb)={gate6} v(xdut.xamp.xrfbn.fb)={gate7} v(xdut.xamp.xprb.t)={vdd}
 + v(xdut.xamp.settle)=0
 
+* the power-down switches' own nodes at their running level; left at 0 v they lost the noise deck's
+* point at tt
+.nodeset v(xdut.xamp.pdb)={vdd} v(xdut.xamp.xcmfb.nr0)={vdd} v(xdut.xamp.xprb.srt)={vdd}
+
 * nodes seeded as they are, in the order of their parameters; none lies inside a drawn cell or the
 * reference's start-up leg
 .control

@@ -32,6 +32,9 @@ ALLOWANCE = {
 }
 REQUIRED_MV = 50
 
+# power-down switches are fully on or fully off in running mode, so a saturation margin means nothing
+SWITCHES = "*.xmpd*"
+
 MODELS = {"sg13_hv_nmos": 1, "sg13_hv_pmos": -1}
 
 
@@ -145,7 +148,7 @@ def margins(rows, expected):
                 "vdsat": values["vdss"],
                 "allowance_mv": spare * 1e3,
                 "margin_mv": (vds - values["vdss"] - spare) * 1e3,
-                "judged": cell in JUDGED,
+                "judged": cell in JUDGED and not fnmatchcase(device, SWITCHES),
             }
         )
     return result

@@ -31,4 +31,11 @@ XMP5 NP5 VBP VDD VDD sg13_hv_pmos w=16u l=2u ng=4
 XMP5C VCN VCP NP5 VDD sg13_hv_pmos w=4u l=0.5u ng=1
 XMN5 VCN VCN VSS VSS sg13_hv_nmos w=1u l=5u ng=1
 XC4 VCN VSS cparasitic c=20f
+
+* power-down, every line to the rail that turns its devices off
+XMPDI IREF PD VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
+XMPDN VBN PD VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
+XMPDK VCN PD VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
+XMPDP VBP PDB VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+XMPDC VCP PDB VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
 .ends bias

@@ -23,10 +23,18 @@ XMN1C NAC NBC Y1 VSS sg13_hv_nmos w=20u l=1u ng=2
 XMP3 X3 NA VDD VDD sg13_hv_pmos w=100u l=0.5u ng=10
 XMP3C IREF NAC X3 X3 sg13_hv_pmos w=60u l=1u ng=6
 
+* power-down, both halves of the core off
+XMPDA NA PDB VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+XMPDB NB PD VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
+
 * start-up
 * MS3 is 100u long so it draws under 0.1 uA once the core runs. The MIM lifts SU with the supply
 * ramp, so the core starts during the ramp rather than on leakage.
-XMS3 SU NBC VDD VDD sg13_hv_pmos w=0.3u l=100u
+* In power-down the leg would see the core off and restart it, so PD cuts MS3 from the supply and
+* holds SU at VSS. On PD's fall MS3 lifts SU and the core starts as at power-up.
+XMPDS SUS PD VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+XMS3 SU NBC SUS VDD sg13_hv_pmos w=0.3u l=100u
+XMPDU SU PD VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
 XMS2 SU NB VSS VSS sg13_hv_nmos w=1u l=1u
 XMS1 NAC SU VSS VSS sg13_hv_nmos w=1u l=1u
 XCK VDD SU cap_cmim w=6u l=6u

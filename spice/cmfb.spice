@@ -8,7 +8,9 @@ XCS1 VOP CMS cap_cmim w=14u l=14u
 XCS2 VON CMS cap_cmim w=14u l=14u
 
 * reference, 9 of 20 equal units for 0.45 vdd
-XRD1 VDD NR1 VSS rhigh w=0.5u l=100u
+* series switch for power-down, wide so that vref moves by about 0.1 mV
+XMPDR NR0 PD VDD VDD sg13_hv_pmos w=16u l=0.5u ng=4
+XRD1 NR0 NR1 VSS rhigh w=0.5u l=100u
 XRD2 NR1 NR2 VSS rhigh w=0.5u l=100u
 XRD3 NR2 NR3 VSS rhigh w=0.5u l=100u
 XRD4 NR3 NR4 VSS rhigh w=0.5u l=100u
@@ -44,4 +46,9 @@ XMB VCMC VREF ETAIL ETAIL sg13_hv_pmos w=40u l=1u ng=4
 XMDA EA EA VSS VSS sg13_hv_nmos w=3.2u l=5.25u ng=1
 XMDB VCMC VCMC VSS VSS sg13_hv_nmos w=3.2u l=5.25u ng=1
 XC1 CMS VSS cparasitic c=10f
+
+* power-down, vcmc and both outputs to VSS
+XMPDV VCMC PD VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
+XMPDP VOP PD VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
+XMPDN VON PD VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
 .ends cmfb

@@ -18,7 +18,9 @@ XMND ND ND VSS VSS sg13_hv_nmos w=2u l=8u ng=1
 
 * common-mode copy near 0.45 vdd, 1.3 uA; its level only sets the replica's headroom, since every
 * shift is measured from the device's own source
-XRC1 VDD SR VSS rhigh w=0.5u l=440u
+* series switch for power-down
+XMPDC SRT PD VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1
+XRC1 SRT SR VSS rhigh w=0.5u l=440u
 XRC2 SR VSS VSS rhigh w=0.5u l=360u
 
 * reference gate: 100 units of the cell's device as a diode at 100 times its current, 417 pA at tt,
@@ -49,4 +51,14 @@ XMPT T PC VDD VDD sg13_hv_pmos w=1u l=5u ng=1
 XCT T VSS cap_cmim w=20u l=20u
 XMCMP SETTLE T VSS VSS sg13_hv_nmos w=1u l=1u ng=1
 XMUS SETTLE VPR VDD VDD sg13_hv_pmos w=1u l=5u ng=1
+
+* power-down, vpr to VDD and the sink gates to VSS
+XMPDR VPR PDB VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+XMPDF VFLOOR PD VSS VSS sg13_hv_nmos w=1u l=1u ng=1
+XMPDV VTUNE PD VSS VSS sg13_hv_nmos w=1u l=1u ng=1
+* The timer's capacitor is emptied and settle held low, so that PD's fall starts the settle mode and
+* the timer as at power-up. The timer's switch is 4u long because in running mode its leakage
+* competes with the 417 pA that charges the capacitor.
+XMPDT T PD VSS VSS sg13_hv_nmos w=1u l=4u ng=1
+XMPDS SETTLE PD VSS VSS sg13_hv_nmos w=1u l=1u ng=1
 .ends prbias

@@ -57,6 +57,15 @@ def test_known_margins(tmp_path):
     assert worst(analyse(tmp_path, EXPECTED))["device"] == "xota.xmtc"
 
 
+def test_power_down_switch_is_not_judged(tmp_path):
+    expected = {**EXPECTED, "xcmfb.xmpdr": ("cmfb", -1)}
+    write_table(tmp_path, [*standard_rows(), row("xcmfb.xmpdr", -1, 0.002, 2.1)])
+    result = {line["device"]: line for line in analyse(tmp_path, expected)}
+    assert result["xcmfb.xmpdr"]["margin_mv"] == pytest.approx(2 - 2100)
+    assert not result["xcmfb.xmpdr"]["judged"]
+    assert worst(analyse(tmp_path, expected))["device"] == "xota.xmtc"
+
+
 def test_cgm_ref_is_listed_but_not_judged(tmp_path):
     write_table(tmp_path, standard_rows())
     result = analyse(tmp_path, EXPECTED)
