@@ -164,7 +164,10 @@ simulated from their extracted layouts, except where another run is named.
        3.2 uA at ff_hot, and a start-up leg that sees the core off restarts it.
      - breaks the power-down current
      - Switches in series with both dividers, and the whole start-up leg gated.
-     - No test yet: power-down is not built (open list, powerdown).
+     - The pd_current row of the powerdown bench, 0.00007 to 0.0025 uA at tt, ss_hot and ff_hot, and
+       the wake_ref and wake_cm rows for the restart. wake_settle misses at tt, and no row has a value
+       at ss_cold (design failures page, "Inputs after the wake-up start from the injection node's old
+       state" and "No power-down figures at ss_cold").
    * - DR18
      - Either input common-mode loop puts all of the common-mode charge on one matched pair, which
        loses the attenuation that DR8 counted.

@@ -619,3 +619,70 @@ the three rows stay out of the design, and the open list keeps them with the fig
 path whose power-up is as robust as the design's, a detector that also sees a window held past its
 threshold, and a shifter whose drift onset passes the 1 % point are what the rows need. The branch
 commits are not kept in main.
+
+Power-down current read across the edge of PD
+---------------------------------------------
+
+The first post of the powerdown bench averaged the supply current over the 200 us that end where PD
+falls through half the supply. The last samples of that window lie inside the 100 ns edge, where the
+inverter, the switch gates and the restarting reference draw microamperes, and the mean read 3.0 nA at
+tt where the flat part of power-down draws 0.06 nA. Fix: the window ends 10 us before the crossing, and
+the same run then reads 0.064 nA.
+
+Power-down transient stopped at the edges of PD
+-----------------------------------------------
+
+At ngspice's default trapezoidal rule and reltol of 1e-3, the powerdown bench stopped with "timestep
+too small" at node pd, 0.2 us after PD began to fall at tt and 0.03 us after it began to rise at ff_hot.
+Fix, numerical only: the run uses gear integration and reltol 1e-5, the settings of the seeding
+power-ups, and completes at the four corners in about a minute each.
+
+Noise deck at tt lost its point with the series switches
+--------------------------------------------------------
+
+With the first cut of the power-down switches, the noise bench at tt fell back to a transient operating
+point from its seed, both for its first point and for the one after the noise analysis, where it had
+converged without them. The seed gives no nodeset to the new nodes between a series switch and its
+divider, nor to PDB, so Newton starts them at 0 V although they sit at VDD. Fix: nodesets at VDD on
+PDB, on the top of the VREF string and on the top of prbias's common-mode copy (``benches/seed.spice``).
+The noise bench then converges at tt, ss_hot and ff_hot (9.570, 10.93 and 10.27 nV/rtHz), and falls back
+at ss_cold as it does without the switches. The node of the start-up leg's switch gets no nodeset,
+because the planted start-up fault removes it.
+
+Series switch of the VREF string moved the output common mode
+-------------------------------------------------------------
+
+With a 4u/0.5u switch on top of the CMFB's reference string, the output common mode at ff_hot sat
+0.47 mV lower, and input_settle rose from 9.08 to 9.56 mV (startup bench), because the inputs' crawl
+after the release (next entry) is measured against an operating point that moved with it. Fix: the
+switch is 16u/0.5u, and the common mode moves by 0.12 mV. input_settle at ff_hot then reads 9.41 mV.
+The rest of the change comes from the timer's discharge switch. With it the timer node at ff_hot sits
+about 4 mV higher after the first microsecond of the supply ramp, and the release comes 0.3 to 0.6 %
+earlier at the four corners (0.445 against 0.447 ms at ff_hot). Without that switch the release time at
+ff_hot is the same as before to four digits.
+
+Inputs after the wake-up start from the injection node's old state
+------------------------------------------------------------------
+
+wake_settle read 13.5 mV at tt against its 10 mV (``signoff sim signoff/laggyrofront.toml powerdown
+--corner tt``, schematic with the extracted ota_pair and cfb_array). After the wake-up's release the inputs' dc falls at about 3 mV/ms, from 1.486 V to
+1.476 V at the end of the run, where after the power-up's release it rises at about 4 mV/ms, and the
+final dc is 1.489 V. A copy of the tt deck that saved the nodes of icmfb showed the cause. In
+power-down the injection node INJ floats near 1.05 V, since both of its drivers are off, so the wake-up
+starts the input common-mode loop from there and not from 0 V as at power-up. INJ then jumps to 2.6 V
+and returns slowly through the loop's pseudo-resistor. As a diagnostic only, an NMOS from INJ to VSS
+gated by PD in a copy of that deck made the wake-up repeat the power-up's course, and the inputs' dc
+then stayed within 6.1 mV of the final dc from 2 ms after the fall. Not fixed: INJ lies in icmfb and
+chargeamp, which this change leaves alone, and icmfb has no PD port. The same slow course sets
+input_settle, 5.7 to 9.4 mV at tt, ss_hot and ff_hot. At ss_hot and ff_hot wake_settle reads 2.4 and
+5.7 mV.
+
+No power-down figures at ss_cold
+--------------------------------
+
+At ss_cold the powerdown bench's operating point falls back to a transient one, so its post prints no
+figure. The op, plain, dmloop, cmloop, gain and noise benches fall back at ss_cold alike, and did so
+at commit 3fda53f before any switch was added (``signoff sim`` of those benches on a copy of that
+commit). Read from the transient alone, the ss_cold run draws 0.027 nA in power-down, its reference
+and output common mode settle 0.62 and 1.73 us after PD falls, and the wake-up releases its settle
+mode 1.47 ms after the fall. Not fixed here.
