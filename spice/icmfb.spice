@@ -6,12 +6,13 @@ XCIP SP INJI cap_cmim w=25.77u l=25.77u
 XCIN SN INJI cap_cmim w=25.77u l=25.77u
 
 * sense: the input pair's sources follow the inputs' common mode, ac-coupled onto g
-XCS G TAIL cap_cmim w=25.77u l=25.77u
+* 3 pF, so that the settle release moves g by a few millivolts and the wake-up's inputs settle in time
+XCS G TAIL cap_cmim w=44.67u l=44.67u
 
 * reference: the nmos cascode gate, a level tied to vss that carries no supply ripple, through a
 * pseudo-resistor onto a copy of g's capacitance, so that the two settle releases leave alike on both
 XRR VCN REF VTUNE VFLOOR VPR SETTLE VDD VSS pseudo_r
-XCR REF VSS cap_cmim w=25.77u l=25.77u
+XCR REF VSS cap_cmim w=44.67u l=44.67u
 
 * amplifier, folded so that g sees no miller capacitance
 * tail 30 uA at the bias block's pmos density
