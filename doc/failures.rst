@@ -657,8 +657,10 @@ power-up of sample 5 stopped with "timestep too small" at the reference's node N
 cmrr run of the same commit 5 of 30 failed. Sample 1 fell back to a transient operating point,
 samples 5 and 16 failed as samples 1, 8 and 16 of cmrr_c0 did, and the power-ups of samples 3 and 27
 stopped at NA, 0.63 ms and 13 us in. The electrodes record lost all five ss_cold runs, four to the
-transient fallback and the run at 2 % to "timestep too small" at NA 4 us into its power-up. Not fixed here: icmfb is still being sized, and the posts fail every such run,
-so no figure of a wrong state is reported.
+transient fallback and the run at 2 % to "timestep too small" at NA 4 us into its power-up. The posts
+failed every such run, so no figure of a wrong state was reported. Fixed by the sized loop (the entries
+on the input common-mode loop below): its operating point holds at every corner, and the seed now
+covers its nodes, after which the 30 tt samples of cmrr and psrr converge.
 
 Prediction row left unmeasured by the runs with equal electrodes
 ----------------------------------------------------------------
@@ -724,7 +726,8 @@ gated by PD in a copy of that deck made the wake-up repeat the power-up's course
 then stayed within 6.1 mV of the final dc from 2 ms after the fall. Not fixed: INJ lies in icmfb and
 chargeamp, which this change leaves alone, and icmfb has no PD port. The same slow course sets
 input_settle, 5.7 to 9.4 mV at tt, ss_hot and ff_hot. At ss_hot and ff_hot wake_settle reads 2.4 and
-5.7 mV.
+5.7 mV. The sized loop changed the course after the wake-up (entry "Wake-up inputs pulled by the
+loop's release step" below).
 
 No power-down figures at ss_cold
 --------------------------------
@@ -734,4 +737,75 @@ figure. The op, plain, dmloop, cmloop, gain and noise benches fall back at ss_co
 at commit 3fda53f before any switch was added (``signoff sim`` of those benches on a copy of that
 commit). Read from the transient alone, the ss_cold run draws 0.027 nA in power-down, its reference
 and output common mode settle 0.62 and 1.73 us after PD falls, and the wake-up releases its settle
-mode 1.47 ms after the fall. Not fixed here.
+mode 1.47 ms after the fall. Fixed by the sized loop, with which the powerdown bench finds its point
+at ss_cold as well.
+
+Sense node of the input common-mode loop with no DC conductance
+---------------------------------------------------------------
+
+The first cut of icmfb held the gate of a common-source stage at its own trip point through two
+diode-connected PMOS back to back from the output. At tt the plain deck fell back to a transient
+operating point, and with an ideal 10 Gohm in place of the pair (a copy, for the diagnosis only) it
+converged. Near zero bias the pair conducts femtoamperes, so the sense node had no conductance at the
+intended point. Fix: the DC path is a pseudo_r cell, about 12 Gohm at tt, and the amplifier's input
+sits near 1.5 V, where that cell works.
+
+Sense halved by the amplifier's own capacitance
+-----------------------------------------------
+
+A mirror-loaded PMOS pair with the sense on the output side gave a gain of 82 at the carrier, and the
+sense node reached only 0.56 of TAIL's swing (``ac`` of the top at tt), because the sense device's
+gate-drain capacitance sees the full gain. Fix: a folded amplifier, whose sense device drains into a
+cascode's source. Later, back-to-back diodes across the pseudo-resistor on the sense node did the same
+through their few femtofarads, 0.6 of TAIL's swing at the carrier, and were dropped.
+
+Supply ripple through the loop's reference
+------------------------------------------
+
+With the amplifier referred to the CMFB's reference (0.45 VDD), psrr read 2.5 mV/V worst of the 30 tt
+samples, against 0.53 mV/V without the loop (``signoff sim signoff/laggyrofront.toml psrr --corner
+tt``). The loop makes the inputs follow its reference's ripple, and the injection pair's mismatch turns
+the charge that this takes into differential charge. Fix: the reference is VCN, the NMOS cascode gate,
+a level tied to VSS. psrr then read 0.94 mV/V.
+
+Pseudo-resistor on the CMFB's reference
+---------------------------------------
+
+A filtered copy of that reference, taken through a pseudo-resistor with its own settle mode, disturbed
+the reference at the settle release. The output common mode stepped by about 14 mV for a few
+microseconds, startup_cm read 790 us at tt, and the inputs stayed 20 mV high after the release
+(input_settle 11.8 mV). The release's charge lands on the reference string's 1.6 Mohm node, and the
+filter capacitor kept the disturbed level. Fix: nothing of the loop connects to that string.
+
+Slow DC loop of the injection amplifier
+---------------------------------------
+
+With a gain of about 3400 and its pole near 2 kHz, the amplifier's DC loop through the bounded
+pseudo-resistor had two poles below its crossing near 9 kHz. At power-up the output sat 0.5 V below its
+final DC and crept back at 19 mV/ms, and the inputs followed. The icmloop bench's operating point also fell back at tt with the
+amplifier at twice its current. Fix: a 2.6 Mohm rhigh load to the mirror's gate holds the gain near 330
+with its pole near 55 kHz, the DC loop's crossing (about 4 kHz) then has one pole below it, and the
+pseudo-resistor on the sense node has the settle mode, so that the sense node starts at its DC.
+
+Settle release moved the sense node
+-----------------------------------
+
+With that settle mode the release left about 0.07 mV on the sense node, which the gain turned into a
+30 mV step of the injection node and a 5 mV step of the inputs. The step then decayed at the loop's
+lower crossing near 60 Hz, and input_settle read 7.06 mV at ss_cold and 2.9 mV at tt (startup bench).
+Fix: the amplifier's reference comes through a matched pseudo-resistor onto a matched capacitor, so
+that its release leaves the same step on both inputs of the amplifier. input_settle then read 0.91 mV
+at ss_cold and 0.05 mV at tt.
+
+Wake-up inputs pulled by the loop's release step
+------------------------------------------------
+
+With 1 pF on the sense node and on the reference, wake_settle read 12.9 mV at tt, 11.0 mV at ss_hot and
+15.6 mV at ff_hot (powerdown bench, schematic with the extracted core). A copy of the tt deck that
+saved icmfb's nodes showed both nodes 12 mV high after the release and 0.26 mV apart, so the injection
+node jumped 86 mV, and the two nodes' return to VCN at about 1 mV/ms needs a current through the
+bounded pseudo-resistor that only an offset of tens of millivolts at the injection node gives. The
+injection pair couples that offset into the inputs. Fix: 3 pF on both nodes, which divides the release
+step by three. wake_settle then read 8.5, 8.1 and 9.0 mV at tt, ss_hot and ff_hot. The margin is thin,
+and the figure also holds the DC shift that the signals themselves leave (the dc_shift row).
+

@@ -13,12 +13,22 @@ its gates so that each cell is 4 to 40 Gohm at every corner, which puts the feed
 and 40 Hz. At power-up a settle timer holds the pseudo-resistors low for 0.44 to 1.37 ms, so the
 inputs follow the outputs quickly, and then releases them.
 
+An input common-mode loop (icmfb) senses the inputs' common mode at the input pair's TAIL node and
+drives equal charge into both electrodes through a matched pair of 1 pF cap_cmim units. It acts at the
+carrier only, with a loop gain of 35 to 63 there, so the inputs hold still for common-mode charge too
+and a mismatch between the electrodes' static capacitances turns far less of it into differential
+charge. A PD pin (high = down) switches off the reference and every current, opens the rhigh
+dividers, gates the reference's start-up leg and pulls the outputs to VSS. On its fall the IP starts
+as at power-up.
+
 ```
  VDD
   │
  cgm_ref ──IREF──┬─▶ bias ──VBP VCP VCN VBN──▶ ota (ota_pair) ◀──VCMC── cmfb ◀── OUTP, OUTN
                  │                                                       (0.45 VDD inside)
                  └─▶ prbias ──VTUNE VFLOOR VPR SETTLE──▶ pseudo_r, both sides
+ PD ── pd_inverter ──PD PDB──▶ cgm_ref, bias, prbias, cmfb
+ ota TAIL ──▶ icmfb ──INJ──▶ 1 pF to SP, 1 pF to SN
 
  SP ──┬──────────── VIN ──▶ ota ──▶ VOP ── OUTP
       ├── cfb_array ─────────────────────── OUTP
@@ -117,16 +127,18 @@ record with its plots.
 
 | Cell | Ports | Function |
 |---|---|---|
-| cgm_ref | VDD VSS IREF | beta multiplier (K = 4, rppd resistor) with a start-up leg |
-| bias | VDD VSS IREF VBP VCP VCN VBN | cascoded mirrors of IREF and the cascode gate voltages |
-| prbias | VDD VSS IREF VTUNE VFLOOR VPR SETTLE | divides IREF by 24 000 for a replica of one pseudo-resistor side, sets VTUNE by an error amplifier, and runs the settle timer |
-| ota | VDD VSS VIP VIN VOP VON VBP VCP VCN VBN VCMC | folded cascode with a PMOS input pair, tail 200 uA |
+| pd_inverter | VDD VSS PD PDB | the inverter of the PD pin |
+| cgm_ref | VDD VSS IREF PD PDB | beta multiplier (K = 4, rppd resistor) with a start-up leg that PD gates |
+| bias | VDD VSS IREF VBP VCP VCN VBN PD PDB | cascoded mirrors of IREF and the cascode gate voltages; PD holds every line off |
+| prbias | VDD VSS IREF VTUNE VFLOOR VPR SETTLE PD PDB | divides IREF by 24 000 for a replica of one pseudo-resistor side, sets VTUNE by an error amplifier, and runs the settle timer, which PD empties |
+| ota | VDD VSS VIP VIN VOP VON VBP VCP VCN VBN VCMC TAIL | folded cascode with a PMOS input pair, tail 200 uA |
 | ota_pair | VIP VIN DP DN TAIL | input pair, drawn: 640u/0.6u a side in interleaved rows with dummies, well on TAIL |
-| cmfb | VDD VSS VOP VON VCMC VBP VCP | rhigh output sense with MIM bypass, divider to 0.45 VDD, error amplifier |
+| cmfb | VDD VSS VOP VON VCMC VBP VCP VREF PD PDB | rhigh output sense with MIM bypass, divider to 0.45 VDD (VREF), error amplifier; PD opens the divider and pulls the outputs to VSS |
+| icmfb | VDD VSS TAIL SP SN INJO INJI VBP VBN VCN VTUNE VFLOOR VPR SETTLE | input common-mode loop: TAIL through 3 pF onto a folded amplifier against VCN, whose output INJO drives the 1 pF injection pair from INJI to SP and SN |
 | pseudo_r | A B VTUNE VFLOOR VPR SETTLE VDD VSS | two 1u/2u PMOS in series, each gate a tuned shift below its own terminal, so the element is odd and bounded |
 | cfb_array | SP OUTP SN OUTN VSS | drawn: four 250 fF cap_cmim units a side in common centroid, dummy ring |
-| chargeamp | VDD VSS SP SN OUTP OUTN VIN VIP VOP VON IREFO IREFI | all the wiring and the estimated wire loads; the OTA's inputs and outputs and IREF are ports, so a probe bench can break them |
-| laggyrofront | VDD VSS SP SN OUTP OUTN | the top: chargeamp with those ports joined |
+| chargeamp | VDD VSS SP SN OUTP OUTN VIN VIP VOP VON IREFO IREFI INJO INJI PD | all the wiring and the estimated wire loads; the OTA's inputs and outputs, IREF and the injection node are ports, so a probe bench can break them |
+| laggyrofront | VDD VSS SP SN OUTP OUTN PD | the top: chargeamp with those ports joined |
 
 The cells are hand-written SPICE in `spice/`, one block a file. ota_pair and cfb_array are drawn in
 `layout/core.py` (KLayout, run by `make layout`), and every bench simulates them from their Magic
