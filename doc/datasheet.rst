@@ -101,7 +101,7 @@ Operating conditions
      - Note
    * - Supply VDD
      - 3.0 to 3.6 V
-     - 1.35 mW at 3.3 V
+     - @POWER@ at 3.3 V
    * - Temperature
      - -40 to 80 C
      -
@@ -430,6 +430,28 @@ to 80 C at tt, ss_hot and ff_hot (``make records-temperature``, runs/temperature
 
    Common-mode charge rejection of the 30 mismatch samples at tt, from the sign-off run.
 
+Input common-mode loop
+----------------------
+
+The loop gain of the input common-mode loop at 31.8 kHz is @ICMGAIN@ over the four corners, with
+@PMICM@ of phase margin at the worse of its two crossings (the icmloop bench, Tian's method between
+the amplifier's output INJO and the injection pair's common plate INJI). The loop's lower crossing lies
+near 20 Hz, below the high-pass of its sense, and its upper crossing near 10 MHz. In the settle mode the
+output and input common mode overshoot a 30 mV supply step by @SETTLE@ (the settlestep bench).
+
+With the loop the inputs' common-mode capacitance is C_icm(1 + T_icm), about @CICM@ at tt against
+4.6 pF without it, so the rejection with mismatched electrodes is about C_icm(1 + T_icm)/ΔC0. With
+1.00 and 1.05 pF electrodes the rejection is @CMRRC0@ (the cmrr_c0 row). In the mismatch run the
+injection pair's own mismatch sets a floor near 57 dB, which now also limits the rejection with
+matched electrodes (the cmrr row).
+
+.. figure:: electrodes.png
+   :width: 100%
+
+   Common-mode charge rejection against the electrodes' mismatch, with the prediction
+   C_icm(1 + T_icm)/ΔC0 taken from the same run, at tt, ss_cold and ff_hot without mismatch
+   (``make records-electrodes``, runs/electrodes, schematic with ota_pair and cfb_array extracted).
+
 Output range and overload
 -------------------------
 
@@ -499,6 +521,36 @@ a differential amplitude of 183 to 224 mV (the powerup_signals runs of ``make re
 runs/powerup, schematic with ota_pair and cfb_array extracted). The startup bench runs without
 signals and does not show the offset.
 
+Modes
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 44 40
+
+   * - Mode
+     - State
+     - Transition
+   * - running
+     - PD low, pseudo-resistors 4 to 40 Gohm, input common-mode loop active at the carrier
+     - entered at the settle timer's release, 0.44 to 1.37 ms after the supply ramp or PD's fall
+   * - settle
+     - pseudo-resistors, including the two inside icmfb, at a few hundred kilohms, inputs tied to the
+       outputs
+     - at power-up and after PD falls. The reference and the output common mode settle in
+       @WAKEFAST@ after PD's fall
+   * - power-down
+     - PD high, @PDCUR@ of supply current, outputs at VSS, inputs floating
+     - every current stops and the rhigh dividers open with PD's edge
+   * - overload
+     - none in this design: the overload detector and its restore phase are on the open list
+     -
+
+After PD falls the inputs are within @WAKESETTLE@ of their final DC from 2 ms on, with the bench
+sensor's nominal signals present (the wake_settle row). That figure holds the DC shift that the signals
+themselves leave. Each settle release with signals present leaves the sensor's charge of that instant
+on C_FB, as at power-up.
+
 Input leakage
 -------------
 
@@ -513,7 +565,7 @@ Simulating the IP
 -----------------
 
 The IP is simulated in ngspice 45 with the kit's models, as the top cell ``laggyrofront`` with its
-ports VDD, VSS, SP, SN, OUTP and OUTN. Its only needed option is
+ports VDD, VSS, SP, SN, OUTP, OUTN and PD, with PD tied to VSS to run. Its only needed option is
 
 ::
 
@@ -532,10 +584,9 @@ sign-off run, ``benches/plain.spice``, is an example: it includes the cells, ins
 the bench sensor and 2 pF loads, and runs ``op`` and then ``ac`` at 31.8 kHz, with a spare cfb_array
 that gives C_FB at the same corner. Its charge gain error is the plain_gain row of the results table.
 
-The operating point is found less reliably with mismatch, most of all at the slow corners, where 5 of 30
-samples at ss_cold and 4 of 30 at ss_hot of a plain deck still fall back to a transient operating point
-(``signoff sim signoff/laggyrofront.toml plain --corner ss_cold,ss_hot --samples 30``), against 2 of 30 at
-tt (the same call with ``--corner tt``). The project's noise, gain, cmrr, psrr, startup, drift, tran and model benches therefore still power the amplifier up in a transient first and take its
+The operating point is found less reliably with mismatch, most of all at the slow corners, where
+@PLAIN@ of a plain deck still fall back to a transient operating point (``signoff sim
+signoff/laggyrofront.toml plain --corner tt,ss_cold,ss_hot --samples 30``). The project's noise, gain, cmrr, cmrr_c0, psrr, startup, drift, tran and model benches therefore still power the amplifier up in a transient first and take its
 voltages as nodesets (``benches/seed.spice``), as does every record outside the sign-off run. A
 transient operating point leaves the IP in its settle mode and no error in the log: check the log for
 ``Transient op started`` before trusting a figure.

@@ -7,7 +7,8 @@ review of the first whole circuit, run as a user would run the IP, added the fin
 records of the crossings and of the mismatch runs added R6, and the model bench and the records of the
 range and of an overload added R7 and R8, and running the IP from a user's plain deck and after an
 overload added R9 to R13 with the plan's third round, DR14 to DR18, and a second overload detector
-added R14. The table keeps every finding with
+added R14. The rejection with mismatched electrodes and the missing power-down mode added R15 and R16,
+which the input common-mode loop (icmfb) and the PD pin answer. The table keeps every finding with
 the test or run that covers it in this project. Figures come from the sign-off run of
 ``signoff/laggyrofront.toml`` made by ``make test``, with the input pair and the feedback array
 simulated from their extracted layouts, except where another run is named.
@@ -129,15 +130,21 @@ simulated from their extracted layouts, except where another run is named.
      - Moving the CMFB's 1.3 Mohm sense onto SP and SN would inject about 113 fA/rtHz into each input
        node, about 100 nV/rtHz at the noise probe.
      - breaks noise
-     - An input common-mode sense, if built, sits at the pair's TAIL node, and nothing resistive below a
+     - The input common-mode sense sits at the pair's TAIL node, and nothing resistive below a
        few Gohm goes on SP or SN.
-     - No test yet: the input common-mode loop is not built (open list, input_cm_loop).
+     - The loop is option (b), a separate injection loop: its sense is TAIL, and nothing resistive
+       joins SP or SN besides the pseudo-resistors. The noise row at every corner with the loop in
+       (@NOISE@).
    * - DR15
      - A separate injection loop with a DC gain of 60 would move its output 1.2 V or more with the
        pseudo-resistors' DC, clip at 3.0 V and lose its loop gain.
      - breaks the electrode-mismatch rejection
-     - Such a loop acts at the carrier only, with a DC gain of at most 1.
-     - No test yet: not built (open list, input_cm_loop).
+     - The loop acts at the carrier only. TAIL is AC-coupled through 3 pF onto the amplifier, whose
+       output returns to that input through a pseudo-resistor, so its DC gain from the inputs is zero
+       and its output sits at its reference, VCN, a level tied to VSS.
+     - The icm_gain row (loop gain at 31.8 kHz, at least 24: @ICMGAIN@) and the pm_icm row
+       (@PMICM@, the worse of the loop's lower and upper crossings) at every corner, the injection
+       amplifier's devices in the headroom row, and the cmrr_c0 row.
    * - DR16
      - After a release the inputs settle through R_FB on about 3.6 pF, tens of milliseconds, and a
        burst swings the inputs even in the settle mode, so the power-up timer after a burst would take
@@ -164,19 +171,17 @@ simulated from their extracted layouts, except where another run is named.
        3.2 uA at ff_hot, and a start-up leg that sees the core off restarts it.
      - breaks the power-down current
      - Switches in series with both dividers, and the whole start-up leg gated.
-     - The pd_current row of the powerdown bench, 0.00007 to 0.0025 uA at tt, ss_hot and ff_hot, and
-       the wake_ref and wake_cm rows for the restart. wake_settle misses at tt, and no row has a value
-       at ss_cold (design failures page, "Inputs after the wake-up start from the injection node's old
-       state" and "No power-down figures at ss_cold").
+     - The pd_current row of the powerdown bench at every corner (@PDCUR@ against 1 uA, from the
+       transient), and the wake_ref, wake_cm and wake_settle rows for the restart (@WAKE@).
    * - DR18
      - Either input common-mode loop puts all of the common-mode charge on one matched pair, which
        loses the attenuation that DR8 counted.
      - the 60 dB goal out of reach as planned
      - A row of at least 50 dB with 1.00 and 1.05 pF electrodes, and the matched cmrr row keeps its margin.
-     - The cmrr_c0 row at every corner and over the 30 tt samples, and ``make records-electrodes``
-       (runs/electrodes). The loop is a first cut that still loses the operating point at ss_cold and in
-       some tt samples (design failures page, "No operating point at ss_cold with the first input
-       common-mode loop").
+     - The cmrr_c0 row at every corner and over the 30 tt samples (@CMRRC0@), the cmrr row (@CMRR@
+       worst of 30, with the injection pair now carrying the common-mode charge), and ``make
+       records-electrodes`` (runs/electrodes), which prints the rejection beside the prediction
+       C_icm(1+T_icm)/ΔC0 at tt, ss_cold and ff_hot.
    * - R1
      - The first pseudo-resistor measured 17 Gohm at ff_hot, 2.5 Tohm at tt and over 1 Pohm at
        ss_cold, so without the benches' helpers the inputs sat 0.40 to 0.58 V below the outputs, and
@@ -300,3 +305,18 @@ simulated from their extracted layouts, except where another run is named.
      - No row in the sign-off run, since the startup bench runs without signals. The powerup_signals
        runs of ``make records-powerup`` (runs/powerup) print the offset and the amplitude at each
        corner.
+   * - R15
+     - With C0 of 1.00 and 1.05 pF the cmrr bench read 37.9 to 38.5 dB at every corner, since the
+       common-mode charge moves the inputs by q_cm/C_icm and the electrode mismatch turns that into
+       differential charge.
+     - zero-rate offset with a real sensor
+     - The input common-mode loop icmfb (DR14, DR15, DR18). Its stability in the settle mode is shown
+       by a supply step inside the settle window.
+     - The cmrr_c0, icm_gain and pm_icm rows, and the settle_cm and settle_icm rows (overshoot of the
+       output and input common mode after a 30 mV supply step in the settle mode, @SETTLE@, at most 13 %,
+       the overshoot of a second-order loop with 55 degrees of margin).
+   * - R16
+     - A gyro readout powers its front end down between measurements, and the IP had no way to do so.
+     - no power-down mode
+     - The PD pin through pd_inverter and transistor switches in cgm_ref, bias, prbias and cmfb (DR17).
+     - The powerdown bench and its four rows at every corner, and PD tied low in every other bench.

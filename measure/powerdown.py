@@ -6,7 +6,7 @@ import numpy as np
 
 from measure import MeasureError
 from measure.post import F0, load, parser, run
-from measure.startup import INPUT_DELAY, VCM_FRACTION, VCM_TOLERANCE, input_settling, ramp_end, release_time, settling_time
+from measure.startup import INPUT_DELAY, common_mode_reason, input_settling, ramp_end, release_time, settling_time
 from measure.state import REFERENCE_WINDOW, check_log, read_state
 from measure.wrdata import scale
 
@@ -92,13 +92,6 @@ def reference_reason(vres):
     return None
 
 
-def common_mode_reason(vcm, vdd):
-    target = VCM_FRACTION * vdd
-    if abs(vcm - target) > VCM_TOLERANCE * abs(target):
-        return f"t_cm_wake_us: the final vcm {vcm:.4g} V lies more than 2 % from 0.45 vdd = {target:.4g} V"
-    return None
-
-
 def measure(arguments):
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -120,7 +113,7 @@ def measure(arguments):
     current = powerdown_current(time, data["idd"], rise, fall)
     reference = wake_time("t_ref_wake_us", "vres", time, data["vres"], fall, reference_reason(data["vres"][-1]))
     common_mode = wake_time("t_cm_wake_us", "vcm", time, data["vcm"], fall,
-                            common_mode_reason(data["vcm"][-1], data["vdd"][-1]))
+                            common_mode_reason(data["vcm"][-1], data["vdd"][-1], "t_cm_wake_us"))
     inputs = input_settling(time, (period_mean(time, data["sp"]), period_mean(time, data["sn"])),
                             (final["sp"], final["sn"]), fall + INPUT_DELAY)
     return [

@@ -5,7 +5,7 @@ import numpy as np
 
 from measure import MeasureError
 from measure.post import load, parser, run
-from measure.state import REFERENCE_WINDOW
+from measure.state import REFERENCE_WINDOW, read_log
 from measure.wrdata import scale
 
 STEP_TIME = 0.3e-3
@@ -18,10 +18,7 @@ FAILURES = ("timestep too small", "simulation(s) aborted", "doAnalyses")
 
 
 def check_log(path):
-    try:
-        text = Path(path).read_text(errors="replace")
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    text = read_log(path)
     for failure in FAILURES:
         if failure in text:
             raise MeasureError(f"the transient did not run through ({failure})")

@@ -52,10 +52,10 @@ def reference_reason(iref):
     return None
 
 
-def common_mode_reason(vcm, vdd):
+def common_mode_reason(vcm, vdd, figure="t_cm_us"):
     target = VCM_FRACTION * vdd
     if abs(vcm - target) > VCM_TOLERANCE * abs(target):
-        return f"t_cm_us: final vcm {vcm:.4g} V lies more than 2 % from 0.45 vdd = {target:.4g} V"
+        return f"{figure}: the final vcm {vcm:.4g} V lies more than 2 % from 0.45 vdd = {target:.4g} V"
     return None
 
 

@@ -16,11 +16,15 @@ def read_state(path):
     return read_printed(path, NAMES)
 
 
-def check_log(path):
+def read_log(path):
     try:
-        text = Path(path).read_text(errors="replace")
+        return Path(path).read_text(errors="replace")
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+
+
+def check_log(path):
+    text = read_log(path)
     if FALLBACK in text:
         raise MeasureError("ngspice fell back to a transient operating point, so the state is not the circuit's")
 
