@@ -101,7 +101,7 @@ Operating conditions
      - Note
    * - Supply VDD
      - 3.0 to 3.6 V
-     - @POWER@ at 3.3 V
+     - 1.56 mW at 3.3 V
    * - Temperature
      - -40 to 80 C
      -
@@ -324,6 +324,8 @@ The model bench (``python3 -m model.bench``) simulates, at the corner it is give
      - R_FB from the real part of the transfer admittance, its capacitance across and to VSS
    * - Feedback array alone
      - C_FB from the current through the output plates, the electrode plate's capacitance to VSS
+   * - Injection pair alone
+     - each unit of icmfb's pair from the current through its held common plate
    * - Differential loop
      - the return ratio T at the OTA outputs (Tian's method)
    * - Whole amplifier
@@ -331,13 +333,15 @@ The model bench (``python3 -m model.bench``) simulates, at the corner it is give
        the motional resistances noisy and then silent, and the charge gain
 
 C_in in the model is the OTA's input with every other on-chip capacitance at the electrode: the
-array's plate, the pseudo-resistor's and the wire load. The row model_noise takes the worse of two
+array's plate, the pseudo-resistor's, the input common-mode loop's 1 pF injection unit and the wire
+load. The injection pair's common plate carries only the common mode, so for the differential charge
+each unit is a capacitance to ground. The row model_noise takes the worse of two
 comparisons at the carrier: the total charge noise, which the sensor's own R0 dominates, and the
 amplifier alone with R0 silent in both. The bench prints both charge noises and both gain errors.
 
-At the carrier the model and the transistors agree within 0.084 dB at every corner (the results
-table). Over 0.8 to 100 kHz the worst difference is 0.36 dB, in the amplifier-only comparison at
-ss_cold and 40 kHz (``make records-noise``, runs/noise). No row judges the model's gain error, which
+At the carrier the model and the transistors agree within 0.11 dB at every corner (the results
+table). Over 0.8 to 100 kHz the worst difference is 0.16 dB, in the amplifier-only comparison at
+ff_hot and 12.7 kHz (``make records-noise``, runs/noise). No row judges the model's gain error, which
 agrees with the transistors' within 0.001 points.
 
 .. list-table:: At the carrier, from ``make records-noise`` (aC/rtHz for the charge noise of q_SP - q_SN)
@@ -355,49 +359,49 @@ agrees with the transistors' within 0.001 points.
      - C_in (fF)
      - T (dB)
    * - tt
-     - 0.7443
-     - 0.7443
-     - 0.03852
-     - 0.03816
-     - 0.1335
-     - 0.1327
+     - 0.7447
+     - 0.7446
+     - 0.0444
+     - 0.04387
+     - 0.1849
+     - 0.1841
      - 8.105
      - 11.46
-     - 1103
-     - 49.1
+     - 2103
+     - 47.99
    * - ss_cold
-     - 0.6561
-     - 0.6561
-     - 0.03469
-     - 0.03472
-     - 0.1019
-     - 0.1011
+     - 0.6564
+     - 0.6564
+     - 0.04057
+     - 0.04039
+     - 0.1411
+     - 0.1403
      - 7.236
      - 12.48
-     - 1083
-     - 50.59
+     - 2183
+     - 49.4
    * - ss_hot
-     - 0.8075
-     - 0.8075
-     - 0.04463
-     - 0.04421
-     - 0.1688
-     - 0.1683
+     - 0.808
+     - 0.8079
+     - 0.05224
+     - 0.05164
+     - 0.2233
+     - 0.2228
      - 9.369
      - 13.24
-     - 1062
-     - 48.8
+     - 2162
+     - 47.62
    * - ff_hot
-     - 0.8073
-     - 0.8073
-     - 0.04075
-     - 0.04036
-     - 0.1957
-     - 0.1949
+     - 0.8076
+     - 0.8076
+     - 0.04627
+     - 0.04571
+     - 0.2651
+     - 0.2643
      - 8.607
      - 9.955
-     - 1139
-     - 46.82
+     - 2040
+     - 45.78
 
 .. figure:: noise.png
    :width: 100%
@@ -433,17 +437,19 @@ to 80 C at tt, ss_hot and ff_hot (``make records-temperature``, runs/temperature
 Input common-mode loop
 ----------------------
 
-The loop gain of the input common-mode loop at 31.8 kHz is @ICMGAIN@ over the four corners, with
-@PMICM@ of phase margin at the worse of its two crossings (the icmloop bench, Tian's method between
-the amplifier's output INJO and the injection pair's common plate INJI). The loop's lower crossing lies
-near 20 Hz, below the high-pass of its sense, and its upper crossing near 10 MHz. In the settle mode the
-output and input common mode overshoot a 30 mV supply step by @SETTLE@ (the settlestep bench).
+The loop gain of the input common-mode loop at 31.8 kHz is 41.5 to 72.0 over the four corners, with
+80.4 to 81.7 degrees of phase margin at the worse of its two crossings (the icmloop bench, Tian's
+method between the amplifier's output INJO and the injection pair's common plate INJI). The lower
+crossing lies near 20 Hz, below the high-pass of the sense, and the upper one near 10 MHz. In the
+settle mode the output and input common mode overshoot a 30 mV supply step by 2.3 to 3.3 % and 1.0 to
+1.5 % (the settlestep bench).
 
-With the loop the inputs' common-mode capacitance is C_icm(1 + T_icm), about @CICM@ at tt against
+With the loop the inputs' common-mode capacitance is C_icm(1 + T_icm), about 276 pF at tt against
 4.6 pF without it, so the rejection with mismatched electrodes is about C_icm(1 + T_icm)/ΔC0. With
-1.00 and 1.05 pF electrodes the rejection is @CMRRC0@ (the cmrr_c0 row). In the mismatch run the
-injection pair's own mismatch sets a floor near 57 dB, which now also limits the rejection with
-matched electrodes (the cmrr row).
+1.00 and 1.05 pF electrodes the rejection is 58.3 dB worst of the 30 tt samples and 71.8 to 77.0 dB
+at the four corners without mismatch (the cmrr_c0 and cmrr_c0_corners rows). In the mismatch run the
+injection pair's own mismatch, which the loop now meets with all of the common-mode charge, also
+limits the rejection with matched electrodes (the cmrr row, 59.6 dB worst of 30).
 
 .. figure:: electrodes.png
    :width: 100%
@@ -456,45 +462,46 @@ Output range and overload
 -------------------------
 
 The output range is measured with a staircase of antiphase Coriolis charge with the full drive
-feedthrough (``make records-range``, runs/range). Two figures are given. The drift onset is the swing a
-side at which the inputs' DC starts to move by 1 mV/ms. The 1 % point is where the charge gain has
-fallen 1 % below its small-signal value. At tt and ss_cold the inputs are already running away at the
-1 % point, so only the drift onset is a settled range.
+feedthrough (``make records-range``, runs/range, run again with the input common-mode loop and the
+power-down switches in). Two figures are given. The drift onset is the swing a side at which the
+inputs' DC starts to move by 1 mV/ms. The 1 % point is where the charge gain has fallen 1 % below its
+small-signal value. At tt and ss_cold the inputs are already running away at the 1 % point (4.5 and
+664 mV of input shift there), so only the drift onset is a settled range.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Drift onset (V a side)
-     - Charge there (fC)
      - 1 % point (V a side)
      - Charge there (fC)
    * - tt
-     - 0.99
-     - 1003
-     - 1.23
-     - 1250
+     - 1.12
+     - 1.20
+     - 1225
    * - ss_cold
-     - 0.80
-     - 884
-     - 1.03
-     - 1158
+     - 0.92
+     - 1.05
+     - 1179
    * - ss_hot
-     - 0.80
-     - 896
-     - 0.96
-     - 1076
+     - 0.95
+     - 0.91
+     - 1023
    * - ff_hot
-     - 1.14
-     - 1045
-     - 1.22
-     - 1123
+     - 1.27
+     - 1.18
+     - 1085
+
+The input common-mode loop holds the inputs' common mode, so the output common mode carries no part of
+the feedthrough and the range is the differential swing's alone, as before the loop (0.80 to 1.14 V
+drift onset and 0.96 to 1.23 V 1 % point then).
 
 Beyond the drift onset the output-side gate shifter of each pseudo-resistor runs out of headroom and
-the element pumps charge onto its input. After five periods at twice the 1 % charge the inputs sit
-0.9 to 1.4 V high and return at 0.85 to 4.4 mV/ms, so the amplifier needs more than a second to
-recover (``make records-overload``, runs/overload, and a 60 ms run at ss_cold named in the design
-failures page). No corner ends in the state with both inputs near ground.
+the element pumps charge onto its input. After five periods at twice the 1 % charge the inputs end the
+run at 2.1 to 2.8 V, 1.5 to 2.0 V above the output common mode, and return at 3.4 to 4.9 mV/ms, so
+the amplifier needs more than a second to recover (``make records-overload``, runs/overload, with the
+bursts taken from the range record above). The input common-mode loop does not change this, and no
+overload detector is in the design yet.
 
 Power-up
 --------
@@ -506,20 +513,22 @@ Power-up
    and the settle signal.
 
 The reference and the output common mode settle within 10.3 us of the start of the supply ramp (the
-startup rows). The settle timer releases the pseudo-resistors 0.44 ms (ff_hot) to 1.37 ms (ss_cold)
+startup rows). The settle timer releases the pseudo-resistors 0.44 ms (ff_hot) to 1.38 ms (ss_cold)
 after the ramp starts. The inputs are within 10 mV of their final DC from 0.05 ms on, and within 1 mV
-from 0.88 to 3.37 ms on, the latest at ff_hot. The release rings the sensor's motional branch for about
-35 us (``make records-powerup``, runs/powerup, a 10 ms run at each corner).
+from 0.45 ms (ff_hot), 0.79 ms (tt) and 5.9 ms (ss_hot) on. At ss_cold an input is still 1.06 mV from
+its final DC at the end of the 10 ms run, slower than before the input common-mode loop, whose release
+step decays at the loop's lower crossing (``make records-powerup``, runs/powerup).
 
 The settle mode ties the inputs to the outputs, so at the release the feedback capacitors start from
 zero whatever the phase of the sensor's charge at that instant. With signals present the differential
 output then carries that charge over C_FB as a DC offset, up to the signal's amplitude, which decays
 with the feedback pole (4 to 40 Hz). With the bench sensor's nominal charges (20 fC Coriolis, 100 fC
 quadrature) and its drive, the differential output over the eight periods that end 2 ms after the
-release sat -163 mV from zero at tt, -165 mV at ss_cold, 28 mV at ss_hot and 202 mV at ff_hot, against
-a differential amplitude of 183 to 224 mV (the powerup_signals runs of ``make records-powerup``,
-runs/powerup, schematic with ota_pair and cfb_array extracted). The startup bench runs without
-signals and does not show the offset.
+release sat -173 mV from zero at ss_cold, 61 mV at ss_hot and 202 mV at ff_hot, against a differential
+amplitude of 182 to 222 mV (the powerup_signals runs of ``make records-powerup``, runs/powerup,
+schematic with ota_pair and cfb_array extracted). The tt run of that record stopped with "timestep too
+small" at PDB 5 us into its supply ramp, so it gives no figure. The startup bench runs without signals
+and does not show the offset.
 
 Modes
 -----
@@ -537,16 +546,16 @@ Modes
    * - settle
      - pseudo-resistors, including the two inside icmfb, at a few hundred kilohms, inputs tied to the
        outputs
-     - at power-up and after PD falls. The reference and the output common mode settle in
-       @WAKEFAST@ after PD's fall
+     - at power-up and after PD falls. The reference settles 0.39 to 0.72 us and the output common
+       mode 1.30 to 1.67 us after PD's fall (the wake_ref and wake_cm rows)
    * - power-down
-     - PD high, @PDCUR@ of supply current, outputs at VSS, inputs floating
+     - PD high, 0.00014 to 0.0049 uA of supply current, outputs at VSS, inputs floating
      - every current stops and the rhigh dividers open with PD's edge
    * - overload
      - none in this design: the overload detector and its restore phase are on the open list
      -
 
-After PD falls the inputs are within @WAKESETTLE@ of their final DC from 2 ms on, with the bench
+After PD falls the inputs are within 8.9 mV of their final DC from 2 ms on, with the bench
 sensor's nominal signals present (the wake_settle row). That figure holds the DC shift that the signals
 themselves leave. Each settle release with signals present leaves the sensor's charge of that instant
 on C_FB, as at power-up.
@@ -585,7 +594,7 @@ the bench sensor and 2 pF loads, and runs ``op`` and then ``ac`` at 31.8 kHz, wi
 that gives C_FB at the same corner. Its charge gain error is the plain_gain row of the results table.
 
 The operating point is found less reliably with mismatch, most of all at the slow corners, where
-@PLAIN@ of a plain deck still fall back to a transient operating point (``signoff sim
+2 of 30 samples at tt, 15 of 30 at ss_cold and 5 of 30 at ss_hot of a plain deck still fall back to a transient operating point (``signoff sim
 signoff/laggyrofront.toml plain --corner tt,ss_cold,ss_hot --samples 30``). The project's noise, gain, cmrr, cmrr_c0, psrr, startup, drift, tran and model benches therefore still power the amplifier up in a transient first and take its
 voltages as nodesets (``benches/seed.spice``), as does every record outside the sign-off run. A
 transient operating point leaves the IP in its settle mode and no error in the log: check the log for

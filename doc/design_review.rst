@@ -134,7 +134,7 @@ simulated from their extracted layouts, except where another run is named.
        few Gohm goes on SP or SN.
      - The loop is option (b), a separate injection loop: its sense is TAIL, and nothing resistive
        joins SP or SN besides the pseudo-resistors. The noise row at every corner with the loop in
-       (@NOISE@).
+       (8.55 to 10.93 nV/rtHz).
    * - DR15
      - A separate injection loop with a DC gain of 60 would move its output 1.2 V or more with the
        pseudo-resistors' DC, clip at 3.0 V and lose its loop gain.
@@ -142,8 +142,8 @@ simulated from their extracted layouts, except where another run is named.
      - The loop acts at the carrier only. TAIL is AC-coupled through 3 pF onto the amplifier, whose
        output returns to that input through a pseudo-resistor, so its DC gain from the inputs is zero
        and its output sits at its reference, VCN, a level tied to VSS.
-     - The icm_gain row (loop gain at 31.8 kHz, at least 24: @ICMGAIN@) and the pm_icm row
-       (@PMICM@, the worse of the loop's lower and upper crossings) at every corner, the injection
+     - The icm_gain row (loop gain at 31.8 kHz, at least 24: 41.5 to 72.0) and the pm_icm row
+       (80.4 to 81.7 degrees, the worse of the loop's lower and upper crossings) at every corner, the injection
        amplifier's devices in the headroom row, and the cmrr_c0 row.
    * - DR16
      - After a release the inputs settle through R_FB on about 3.6 pF, tens of milliseconds, and a
@@ -171,14 +171,14 @@ simulated from their extracted layouts, except where another run is named.
        3.2 uA at ff_hot, and a start-up leg that sees the core off restarts it.
      - breaks the power-down current
      - Switches in series with both dividers, and the whole start-up leg gated.
-     - The pd_current row of the powerdown bench at every corner (@PDCUR@ against 1 uA, from the
-       transient), and the wake_ref, wake_cm and wake_settle rows for the restart (@WAKE@).
+     - The pd_current row of the powerdown bench at every corner (0.00014 to 0.0049 uA against 1 uA, from the
+       transient), and the wake_ref, wake_cm and wake_settle rows for the restart (0.39 to 0.72 us, 1.30 to 1.67 us and 6.7 to 8.9 mV).
    * - DR18
      - Either input common-mode loop puts all of the common-mode charge on one matched pair, which
        loses the attenuation that DR8 counted.
      - the 60 dB goal out of reach as planned
      - A row of at least 50 dB with 1.00 and 1.05 pF electrodes, and the matched cmrr row keeps its margin.
-     - The cmrr_c0 row at every corner and over the 30 tt samples (@CMRRC0@), the cmrr row (@CMRR@
+     - The cmrr_c0 row at every corner and over the 30 tt samples (58.3 dB worst of the 30 tt samples and 71.8 to 77.0 dB at the four corners), the cmrr row (59.6 dB
        worst of 30, with the injection pair now carrying the common-mode charge), and ``make
        records-electrodes`` (runs/electrodes), which prints the rejection beside the prediction
        C_icm(1+T_icm)/ΔC0 at tt, ss_cold and ff_hot.
@@ -258,8 +258,10 @@ simulated from their extracted layouts, except where another run is named.
      - the IP dead in a user's deck
      - The simulator option ``gmin=1e-15`` (the default's 1 pS across each junction matches the
        pseudo-resistor's few pA). No element is added. The benches that find their point without the
-       power-up seed drop it. Mismatch samples at ss still fall back in a few cases, so the noise, gain, cmrr, psrr, startup, drift, tran and model benches keep the seed (design failures page, "A user's plain deck lands
-       in the settle mode").
+       power-up seed drop it. Mismatch samples still fall back, 2, 15 and 5 of 30 at tt, ss_cold and
+       ss_hot with the input common-mode loop and the power-down switches in, so the noise, gain, cmrr,
+       cmrr_c0, psrr, startup, drift, tran and model benches keep the seed (design failures page, "A
+       user's plain deck lands in the settle mode" and "Plain deck with mismatch lost more samples").
      - The plain_gain row (``benches/plain.spice``, no nodeset, seed or power-up) at every corner, whose
        post fails a transient operating point, and the datasheet's section "Simulating the IP".
    * - R10
@@ -313,7 +315,7 @@ simulated from their extracted layouts, except where another run is named.
      - The input common-mode loop icmfb (DR14, DR15, DR18). Its stability in the settle mode is shown
        by a supply step inside the settle window.
      - The cmrr_c0, icm_gain and pm_icm rows, and the settle_cm and settle_icm rows (overshoot of the
-       output and input common mode after a 30 mV supply step in the settle mode, @SETTLE@, at most 13 %,
+       output and input common mode after a 30 mV supply step in the settle mode, 2.3 to 3.3 % and 1.0 to 1.5 %, at most 13 %,
        the overshoot of a second-order loop with 55 degrees of margin).
    * - R16
      - A gyro readout powers its front end down between measurements, and the IP had no way to do so.

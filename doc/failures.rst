@@ -809,3 +809,42 @@ injection pair couples that offset into the inputs. Fix: 3 pF on both nodes, whi
 step by three. wake_settle then read 8.5, 8.1 and 9.0 mV at tt, ss_hot and ff_hot. The margin is thin,
 and the figure also holds the DC shift that the signals themselves leave (the dc_shift row).
 
+
+Planted start-up fault stopped at PDB
+-------------------------------------
+
+With the power-down switches in, the planted start-up fault was caught at three corners only. At
+ff_hot its power-up transient stopped with "timestep too small" at PDB 35 us in, while the reference,
+which has no start-up leg in that copy, began to start on its own leakage (``signoff run
+signoff/laggyrofront.toml --only faults``). On a copy of that run's deck the transient ran through when
+the PMOS switches of bias and prbias took their gates from VDD instead of PDB, and when the inverter's
+PMOS was 8u/1u instead of 2u/1u. The cause in ngspice was not found. Fix: pd_inverter's PMOS is 8u/1u,
+and the fault is caught at every corner. An NMOS of 4u/1u beside it, for a threshold nearer
+mid-supply, lost the dmloop and cmloop operating points at ss_cold in the clean-clone CI run of commit
+bbf1a3b, so the NMOS stays 1u/1u, and both benches then converge at every corner.
+
+Plain deck with mismatch lost more samples
+------------------------------------------
+
+With the input common-mode loop and the power-down switches in, the plain deck falls back to a transient
+operating point in 2 of 30 mismatch samples at tt (samples 2 and 9), 15 of 30 at ss_cold and 5 of 30 at
+ss_hot (``signoff sim signoff/laggyrofront.toml plain --corner tt,ss_cold,ss_hot --samples 30``, on
+commit 15593e0), against 2, 5 and 4 of 30 before. The nominal plain deck holds at the four corners,
+and the seeded benches hold in every sample of the sign-off run. In the failing runs gmin and source
+stepping both fail, and five ss_cold runs name a singular matrix at the CMFB pair's gate. Nodesets on
+the injection amplifier's nodes at 1.6 V, given in a copy of the plain deck for the diagnosis only,
+raised the ss_cold count to 21 of 30, and nodesets on PDB and the two divider tops at VDD gave 12 of
+30, so neither hint went into the cells. Not fixed.
+
+Power-up record with the loop
+-----------------------------
+
+``make records-powerup`` run again with the input common-mode loop and the power-down switches in
+(commit 15593e0 and its successors' cells) left two failed runs. At ss_cold an input is still 1.06 mV
+from its final DC at the end of the 10 ms run, where it was within 1 mV from 3.37 ms before the loop,
+because the settle release's step decays at the loop's lower crossing near 20 Hz. The tt run with the
+signals stopped with "timestep too small" at PDB 5 us into the supply ramp. On a copy of that deck cut
+to 200 us, the run went through with a 2u/1u inverter PMOS, with a 100 fF cap_cmim from PDB to VDD,
+and with an 8u/0.5u PMOS, so the stop depends on small changes around that node as the planted start-up
+fault's did, and its cause was not found. Neither run is mended, and the record shows both reasons.
+
