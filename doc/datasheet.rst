@@ -427,7 +427,8 @@ Closed-loop response
    at the OTA outputs), from the dmloop and cmloop benches of the sign-off run.
 
 The gain error stays between 0.099 and 0.196 % and the feedback pole between 10.8 and 18.3 Hz from -40
-to 80 C at tt, ss_hot and ff_hot (``make records-temperature``, runs/temperature).
+to 80 C at tt, ss_hot and ff_hot (``make records-temperature``, runs/temperature, made before the
+input common-mode loop went in and not run again).
 
 .. figure:: cmrr.png
    :width: 100%
@@ -568,7 +569,9 @@ moves the input's DC by about 10 to 12 mV/pA. With the same leakage into both el
 within 50 mV of the output common mode and the gain row holds up to 2 pA at ss_cold, 2.5 pA at ss_hot
 and 3 pA at tt and ff_hot. Leakage of opposite signs splits the outputs and holds to 2.5 to 5 pA.
 Runs from 3 pA at ss_cold, 5 pA at tt and ss_hot and 10 pA at ff_hot find no operating point at all
-(``make records-leakage``, runs/leakage, with the sweep's steps of 0.5 to 1 pA near the limits).
+(``make records-leakage``, runs/leakage, with the sweep's steps of 0.5 to 1 pA near the limits). That
+record was made before the input common-mode loop and the power-down switches went in, and was not run
+again with them.
 
 Simulating the IP
 -----------------

@@ -107,7 +107,8 @@ simulated from their extracted layouts, except where another run is named.
        is the replica's source, and every shift is measured from a device's own source.
      - The supply-tone sideband run recorded in the Supply-tone sidebands page (``make
        records-sideband``): a 10 mV tone at 100 Hz on the supply under the full signal, with the
-       sidebands beside the carrier fitted at tt, ss_hot and ff_hot.
+       sidebands beside the carrier fitted at tt, ss_hot and ff_hot, made before the input common-mode
+       loop went in and not run again.
    * - DR12
      - R_FB is U_T/I_F per device, so 4 to 40 Gohm needs 0.5 to 7.6 pA, a division of about 10^6 from
        10 uA, and mismatch against a small replica spans more than the window.

@@ -848,3 +848,14 @@ to 200 us, the run went through with a 2u/1u inverter PMOS, with a 100 fF cap_cm
 and with an 8u/0.5u PMOS, so the stop depends on small changes around that node as the planted start-up
 fault's did, and its cause was not found. Neither run is mended, and the record shows both reasons.
 
+Crossing ff_wcs_cold lost its plain operating point
+---------------------------------------------------
+
+``make crossings`` run again with the input common-mode loop and the power-down switches in met every
+row at eleven of its twelve crossings. At ff with wcs passives, 3.6 V and -40 C the op, dmloop and
+cmloop benches, which start from a plain ``op``, fell back to a transient operating point, so the
+headroom, pm_dm and pm_cm rows have no value there. The seeded benches at the same crossing (startup,
+gain, noise) met their rows, and so did the same corner at 3.0 V. Before the loop all twelve were met.
+This is the fragility of the plain deck with mismatch (entry above) at a corner without mismatch. Not
+mended. The open list names it.
+

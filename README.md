@@ -85,8 +85,10 @@ Made by `.ci/run on a clean clone of main at 3b5b82d, 2026-12-25` from `build/si
 
 The verdict of that run: laggyrofront SIGNOFF PASS (@NROWS@ rows met, both planted circuit faults
 caught), ota_pair SIGNOFF PASS (area 2505.6 um², the planted layout fault caught), cfb_array SIGNOFF
-PASS (area 7501.6 um²). The open item in `signoff/pending`, which CI prints, is no row of the
-specification: the overload detector with its rows is not built after three recorded attempts.
+PASS (area 7501.6 um²). The open items in `signoff/pending`, which CI prints, are no rows of the
+specification: the overload detector with its rows is not built after three recorded attempts, and at
+one crossing outside CI (ff with wcs passives, 3.6 V, -40 C) the benches that start from a plain `op`
+lose their operating point.
 
 Each planted fault is a patch that the faults check applies to a copy of the project; none is a
 switch in the product.
