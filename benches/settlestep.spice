@@ -18,7 +18,9 @@ cln outn 0 2p
 .control
 set wr_singlescale
 set wr_vecnames
-* as the power-up seed runs it, which ngspice carries through with these settings at every corner
+* as the power-up seed runs it, where the defaults stopped some power-ups with "timestep too small";
+* at tt the defaults read 2.83 % for the output common mode against 2.92 %, and the same 1.10 % for
+* the inputs
 option method=gear reltol=1e-5
 tran 0.1u 0.4m 0 0.1u uic
 let vcm = (v(outp)+v(outn))/2
