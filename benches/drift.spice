@@ -11,6 +11,7 @@ xsensor sp sn drive sensor qcor=20f qquad=100f
 clp outp 0 2p
 cln outn 0 2p
 
+* seeded, because a plain op at -40 and 80 C falls back to a transient one for this deck at tt
 .include benches/seed.spice
 .include benches/seedrun.spice
 

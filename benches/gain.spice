@@ -22,6 +22,8 @@ xspare cap hold cap hold 0 cfb_array
 vcap cap 0 dc 0 ac 1
 vhold hold 0 dc 0
 
+* seeded: the nominal point is found without it, but the mismatch record runs this deck over 30
+* samples at ss_cold and ff_hot, where a plain op loses up to half of them (plain deck, 15 of 30)
 .include benches/seed.spice
 .include benches/seedrun.spice
 

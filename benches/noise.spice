@@ -16,6 +16,7 @@ xsensor sp sn drive sensor qcor=0 qquad=0 noisy=0
 clp outp 0 2p
 cln outn 0 2p
 
+* seeded, because a plain op falls back to a transient one for this deck at tt
 .include benches/seed.spice
 .include benches/seedrun.spice
 

@@ -11,6 +11,7 @@ xsensor sp sn drive sensor qcor=0 qquad=0
 clp outp 0 2p
 cln outn 0 2p
 
+* seeded: the row takes 30 mismatch samples, and a plain op falls back in 2 of 30 at tt
 .include benches/seed.spice
 .include benches/seedrun.spice
 

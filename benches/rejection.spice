@@ -12,6 +12,7 @@ xsensor sp sn drive sensor qcor=20f qquad=0 c0p=1p c0n={c0n}
 clp outp 0 2p
 cln outn 0 2p
 
+* seeded: both rows take 30 mismatch samples, and a plain op falls back in 2 of 30 at tt
 .include benches/seed.spice
 .include benches/seedrun.spice
 

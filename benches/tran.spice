@@ -4,7 +4,7 @@ laggyrofront whole circuit in transient
 .include spice/laggyrofront.spice
 .include benches/sensor.spice
 
-vdd vdd 0 dc {vdd} pwl(0 {flat*vdd} 10u {vdd})
+vdd vdd 0 dc {vdd}
 vdrive drive 0 dc 0 sin(0 2 31830.99)
 xdut vdd 0 sp sn outp outn 0 laggyrofront
 xsensor sp sn drive sensor qcor=20f qquad=100f
@@ -21,9 +21,6 @@ vshortn rn 0 0
 xspare cap hold cap hold 0 cfb_array
 vcap cap 0 dc 0 sin(0 1 31830.99)
 vhold hold 0 dc 0
-
-.include benches/seed.spice
-.include benches/seedrun.spice
 
 .control
 set wr_singlescale

@@ -515,8 +515,8 @@ crossing lies near 20 Hz, below the high-pass of the sense, and the upper one ne
 settle mode the output and input common mode overshoot a 30 mV supply step by 2.3 to 3.3 % and 1.0 to
 1.5 % (the settlestep bench).
 
-With the loop the inputs' common-mode capacitance is C_icm(1 + T_icm), about 276 pF at tt against
-4.6 pF without it, so the rejection with mismatched electrodes is about C_icm(1 + T_icm)/ΔC0. With
+With the loop the inputs' common-mode capacitance is C_icm(1 + T_icm), about 276 pF at tt (the
+electrodes record) against about 4.8 pF without it (that figure over 1 + T_icm, with T_icm = 57 at tt), so the rejection with mismatched electrodes is about C_icm(1 + T_icm)/ΔC0. With
 1.00 and 1.05 pF electrodes the rejection is 58.3 dB worst of the 30 tt samples and 71.8 to 77.0 dB
 at the four corners without mismatch (the cmrr_c0 and cmrr_c0_corners rows). In the mismatch run the
 injection pair's own mismatch, which the loop now meets with all of the common-mode charge, also
@@ -668,7 +668,7 @@ that gives C_FB at the same corner. Its charge gain error is the plain_gain row 
 
 The operating point is found less reliably with mismatch, most of all at the slow corners, where
 2 of 30 samples at tt, 15 of 30 at ss_cold and 5 of 30 at ss_hot of a plain deck still fall back to a transient operating point (``signoff sim
-signoff/laggyrofront.toml plain --corner tt,ss_cold,ss_hot --samples 30``). The project's noise, gain, cmrr, cmrr_c0, psrr, startup, drift, tran and model benches therefore still power the amplifier up in a transient first and take its
+signoff/laggyrofront.toml plain --corner tt,ss_cold,ss_hot --samples 30``). The project's noise, gain, cmrr, cmrr_c0, psrr, startup, drift and model benches therefore still power the amplifier up in a transient first and take its
 voltages as nodesets (``benches/seed.spice``), as does every record outside the sign-off run. A
 transient operating point leaves the IP in its settle mode and no error in the log: check the log for
 ``Transient op started`` before trusting a figure.

@@ -261,7 +261,7 @@ simulated from their extracted layouts, except where another run is named.
        pseudo-resistor's few pA). No element is added. The benches that find their point without the
        power-up seed drop it. Mismatch samples still fall back, 2, 15 and 5 of 30 at tt, ss_cold and
        ss_hot with the input common-mode loop and the power-down switches in, so the noise, gain, cmrr,
-       cmrr_c0, psrr, startup, drift, tran and model benches keep the seed (design failures page, "A
+       cmrr_c0, psrr, startup, drift and model benches keep the seed, each with its reason beside it (design failures page, "A
        user's plain deck lands in the settle mode" and "Plain deck with mismatch lost more samples").
      - The plain_gain row (``benches/plain.spice``, no nodeset, seed or power-up) at every corner, whose
        post fails a transient operating point, and the datasheet's section "Simulating the IP".

@@ -781,7 +781,7 @@ Slow DC loop of the injection amplifier
 ---------------------------------------
 
 With a gain of about 3400 and its pole near 2 kHz, the amplifier's DC loop through the bounded
-pseudo-resistor had two poles below its crossing near 9 kHz. At power-up the output sat 0.5 V below its
+pseudo-resistor had, by hand calculation, two poles below its crossing near 9 kHz. At power-up the output sat 0.5 V below its
 final DC and crept back at 19 mV/ms, and the inputs followed. The icmloop bench's operating point also fell back at tt with the
 amplifier at twice its current. Fix: a 2.6 Mohm rhigh load to the mirror's gate holds the gain near 330
 with its pole near 55 kHz, the DC loop's crossing (about 4 kHz) then has one pole below it, and the

@@ -23,9 +23,11 @@ XMB FB G ET ET sg13_hv_pmos w=120u l=0.5u ng=12
 * sinks of 30 uA at the bias block's nmos density, 15 uA through each cascode
 XMSA FA VBN VSS VSS sg13_hv_nmos w=9.6u l=5.25u ng=3
 XMSB FB VBN VSS VSS sg13_hv_nmos w=9.6u l=5.25u ng=3
+* cascodes at the ota's density, 0.5 V or more past saturation at the output's swing (make op)
 XMCA OA VCN FA VSS sg13_hv_nmos w=6u l=1u ng=1
 XMCB INJO VCN FB VSS sg13_hv_nmos w=6u l=1u ng=1
-* mirror, g up takes injo down
+* mirror at the bias block's pmos density, 15 uA a side
+* g sits on the output side, so g up takes injo down
 XMPA OA OA VDD VDD sg13_hv_pmos w=24u l=2u ng=6
 XMPB INJO OA VDD VDD sg13_hv_pmos w=24u l=2u ng=6
 * 2.6 Mohm load to the mirror's gate, which doubles its conductance, holds the gain near 330 with its

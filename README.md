@@ -168,7 +168,7 @@ across each junction is as large as the few pA that a pseudo-resistor carries. `
 is the IP as a user would simulate it, the top cell with the sensor, `op` and then `ac` with no
 nodeset, seed or power-up, and it gives the plain_gain row. The loop benches (dmloop, cmloop and icmloop, the last
 broken between INJO and INJI) and the op bench also start from a plain `op`, and the settlestep and powerdown benches
-run a transient from a supply ramp. The noise, gain, cmrr, cmrr_c0, psrr, startup, drift, tran and model benches, and the records,
+run a transient from a supply ramp. The noise, gain, cmrr, cmrr_c0, psrr, startup, drift and model benches, and the records,
 first power the amplifier up in a transient and seed the point from it (`benches/seed.spice`,
 `benches/seedsteps.spice`), because with mismatch a plain deck still loses the
 point in a few samples (the datasheet, "Simulating the IP"). Every post fails the run when the point,
