@@ -27,8 +27,9 @@ each with its gate held a fixed shift below its own terminal, so that the elemen
 voltage and carries at most its forward current of a few pA. A replica loop in prbias sets that
 shift from a 24 000-fold division of the reference current, so that each cell is 4 to 40 Gohm at
 every corner and the feedback pole lies between 4 and 40 Hz. At power-up a settle timer holds the
-pseudo-resistors at low resistance for 0.44 to 1.37 ms, so that the inputs follow the outputs
-quickly, and then releases them.
+pseudo-resistors at low resistance for about a millisecond (soonest at ff_hot, latest at ss_cold),
+so that the inputs follow the outputs quickly, and then releases them (for a supply that rises in
+10 us; hold PD high through a slower ramp, see Power-up).
 
 An input common-mode loop (icmfb) holds the inputs still for common-mode charge as the OTA holds them
 for differential charge. The input pair's sources (TAIL) follow the inputs' common mode, and a 3 pF
@@ -79,15 +80,19 @@ Pins
    * - SP, SN
      - input
      - sense electrodes; held at the output common mode (0.45 VDD) by the amplifier, and take the
-       electrode's charge, up to 880 fC of antiphase charge an electrode at 3.0 V (the output range
-       below). DC leakage into each electrode at most 2 pA.
+       electrode's charge, up to 0.80 V times C_FB of antiphase charge an electrode at 3.0 V (880 fC
+       with C_FB at its largest; with C_FB at its smallest, 880 fC at 3.0 V can run the inputs away;
+       see Output range and overload). DC leakage into each electrode at most 2 pA.
    * - OUTP, OUTN
      - output
      - common mode 0.45 VDD; differential output -(q_SP - q_SN)/C_FB. Rated with 2 pF on each
-       output and 0.80 V of swing a side at 3.0 V. Pulled to VSS in power-down.
+       output and 0.80 V of swing a side at 3.0 V, where the gain holds but the inputs' DC drifts
+       (see Output range and overload). Pulled to VSS in power-down.
    * - PD
      - input
-     - power-down, VDD levels, high = down. Tie to VSS to run. It drives only gates.
+     - power-down, VDD levels, high = down. Tie to VSS to run. With a supply that rises slower
+       than the 10 us of the power-up figures, hold PD high until VDD is within its range. It
+       drives only gates.
 
 Operating conditions
 --------------------
@@ -537,7 +542,10 @@ feedthrough (``make records-range``, runs/range, run again with the input common
 power-down switches in). Two figures are given. The drift onset is the swing a side at which the
 inputs' DC starts to move by 1 mV/ms. The 1 % point is where the charge gain has fallen 1 % below its
 small-signal value. At tt and ss_cold the inputs are already running away at the 1 % point (4.5 and
-664 mV of input shift there), so only the drift onset is a settled range.
+664 mV of input shift there). The drift onset is read on levels six periods long. At a held swing
+the drift builds up over tens of milliseconds, and at 0.80 V a side at 3.0 V (ss_cold, ss_hot) the
+inputs' DC was still rising, at a growing rate, when the run ended. The drift onset is therefore not
+a settled range.
 
 .. list-table::
    :header-rows: 1
@@ -584,11 +592,15 @@ Power-up
    and the settle signal.
 
 The reference and the output common mode settle within 10.3 us of the start of the supply ramp (the
-startup rows). The settle timer releases the pseudo-resistors 0.44 ms (ff_hot) to 1.38 ms (ss_cold)
-after the ramp starts. The inputs are within 10 mV of their final DC from 0.05 ms on, and within 1 mV
-from 0.45 ms (ff_hot), 0.79 ms (tt) and 5.9 ms (ss_hot) on. At ss_cold an input is still 1.06 mV from
-its final DC at the end of the 10 ms run, slower than before the input common-mode loop, whose release
-step decays at the loop's lower crossing (``make records-powerup``, runs/powerup).
+startup rows). These figures are for a supply ramp of 10 us. The settle timer counts from the start
+of the ramp, so a slower ramp with PD low releases the pseudo-resistors before the output common mode
+has risen and leaves the inputs far from their DC, which they regain only through the
+pseudo-resistors. Hold PD high through a slower ramp. The settle timer releases the pseudo-resistors
+about a millisecond after the ramp starts, soonest at ff_hot and latest at ss_cold. The inputs are
+within 10 mV of their final DC from 0.05 ms on, and within 1 mV from 0.45 ms (ff_hot), 0.79 ms (tt)
+and 5.9 ms (ss_hot) on. At ss_cold an input is still 1.06 mV from its final DC at the end of the
+10 ms run, slower than before the input common-mode loop, whose release step decays at the loop's lower
+crossing (``make records-powerup``, runs/powerup).
 
 The settle mode ties the inputs to the outputs, so at the release the feedback capacitors start from
 zero whatever the phase of the sensor's charge at that instant. With signals present the differential
@@ -613,12 +625,14 @@ Modes
      - Transition
    * - running
      - PD low, pseudo-resistors 4 to 40 Gohm, input common-mode loop active at the carrier
-     - entered at the settle timer's release, 0.44 to 1.37 ms after the supply ramp or PD's fall
+     - entered at the settle timer's release, about a millisecond after the supply ramp or PD's
+       fall, soonest at ff_hot and latest at ss_cold
    * - settle
      - pseudo-resistors, including the two inside icmfb, at a few hundred kilohms, inputs tied to the
        outputs
-     - at power-up and after PD falls. The reference settles 0.39 to 0.72 us and the output common
-       mode 1.30 to 1.67 us after PD's fall (the wake_ref and wake_cm rows)
+     - at power-up (a supply ramp of 10 us; hold PD high through a slower one) and after PD falls.
+       The reference settles 0.39 to 0.72 us and the output common mode 1.30 to 1.67 us after
+       PD's fall (the wake_ref and wake_cm rows)
    * - power-down
      - PD high, 0.00014 to 0.0049 uA of supply current, outputs at VSS, inputs floating
      - every current stops and the rhigh dividers open with PD's edge

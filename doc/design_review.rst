@@ -92,8 +92,8 @@ simulated from their extracted layouts, except where another run is named.
    * - DR10
      - The element carries at most I_F, so lifting the inputs 0.5 V after power-up takes 0.24 to 3.6 s.
      - inputs off their DC for seconds
-     - A settle timer (417 pA into 0.6 pF and an NMOS comparator) holds every gate at VSS until 0.44 to
-       1.37 ms after the supply ramp starts (``make records-powerup``), then releases them.
+     - A settle timer (417 pA into 0.6 pF and an NMOS comparator) holds every gate at VSS until about a
+       millisecond after the supply ramp starts, then releases them.
      - The input_settle row (either input within 10 mV of its final dc from 2 ms after the ramp to the
        end of the run) and the release_offset row (the differential output's step at the release, at
        most 1 mV), both printed by the startup bench at every corner.

@@ -52,7 +52,7 @@ regardless, and the PMOS input pair keeps working at the lower input level. The 
 while the stall lasts.
 
 Fix: the bias-controlled pseudo-resistor and its settle mode. The settle timer holds the gates low until
-0.44 to 1.37 ms after the supply ramp starts (``make records-powerup``), so the inputs follow the outputs through a few hundred
+about a millisecond after the supply ramp starts, so the inputs follow the outputs through a few hundred
 kilohms, and the startup bench reads the inputs within 4.2 mV of their final dc from 2 ms on at every
 corner.
 

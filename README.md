@@ -10,8 +10,9 @@ process and temperature.
 
 The DC feedback is a pseudo-resistor on each side whose resistance is bounded: a replica loop sets
 its gates so that each cell is 4 to 40 Gohm at every corner, which puts the feedback pole between 4
-and 40 Hz. At power-up a settle timer holds the pseudo-resistors low for 0.44 to 1.37 ms, so the
-inputs follow the outputs quickly, and then releases them.
+and 40 Hz. At power-up a settle timer holds the pseudo-resistors low for about a millisecond
+(soonest at ff_hot, latest at ss_cold), so the inputs follow the outputs quickly, and then releases
+them (for a supply that rises in 10 us; hold PD high through a slower ramp).
 
 An input common-mode loop (icmfb) senses the inputs' common mode at the input pair's TAIL node and
 drives equal charge into both electrodes through a matched pair of 1 pF cap_cmim units. It acts at the
