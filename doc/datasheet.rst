@@ -28,8 +28,7 @@ voltage and carries at most its forward current of a few pA. A replica loop in p
 shift from a 24 000-fold division of the reference current, so that each cell is 4 to 40 Gohm at
 every corner and the feedback pole lies between 4 and 40 Hz. At power-up a settle timer holds the
 pseudo-resistors at low resistance for about a millisecond (soonest at ff_hot, latest at ss_cold),
-so that the inputs follow the outputs quickly, and then releases them (for a supply that rises in
-10 us; hold PD high through a slower ramp, see Power-up).
+so that the inputs follow the outputs quickly, and then releases them.
 
 An input common-mode loop (icmfb) holds the inputs still for common-mode charge as the OTA holds them
 for differential charge. The input pair's sources (TAIL) follow the inputs' common mode, and a 3 pF
@@ -595,12 +594,12 @@ The reference and the output common mode settle within 10.3 us of the start of t
 startup rows). These figures are for a supply ramp of 10 us. The settle timer counts from the start
 of the ramp, so a slower ramp with PD low releases the pseudo-resistors before the output common mode
 has risen and leaves the inputs far from their DC, which they regain only through the
-pseudo-resistors. Hold PD high through a slower ramp. The settle timer releases the pseudo-resistors
-about a millisecond after the ramp starts, soonest at ff_hot and latest at ss_cold. The inputs are
-within 10 mV of their final DC from 0.05 ms on, and within 1 mV from 0.45 ms (ff_hot), 0.79 ms (tt)
-and 5.9 ms (ss_hot) on. At ss_cold an input is still 1.06 mV from its final DC at the end of the
-10 ms run, slower than before the input common-mode loop, whose release step decays at the loop's lower
-crossing (``make records-powerup``, runs/powerup).
+pseudo-resistors. The settle timer releases the pseudo-resistors about a millisecond after the ramp
+starts, soonest at ff_hot and latest at ss_cold. The inputs are within 10 mV of their final DC from
+0.05 ms on, and within 1 mV from 0.45 ms (ff_hot), 0.79 ms (tt) and 5.9 ms (ss_hot) on. At ss_cold an
+input is still 1.06 mV from its final DC at the end of the 10 ms run, slower than before the input
+common-mode loop, whose release step decays at the loop's lower crossing (``make records-powerup``,
+runs/powerup).
 
 The settle mode ties the inputs to the outputs, so at the release the feedback capacitors start from
 zero whatever the phase of the sensor's charge at that instant. With signals present the differential
@@ -626,7 +625,8 @@ Modes
    * - running
      - PD low, pseudo-resistors 4 to 40 Gohm, input common-mode loop active at the carrier
      - entered at the settle timer's release, about a millisecond after the supply ramp or PD's
-       fall, soonest at ff_hot and latest at ss_cold
+       fall, soonest at ff_hot and latest at ss_cold (0.52 to 1.47 ms after PD's fall, printed as
+       wake_release_ms by the sign-off run's powerdown bench, a transient from 0 V with no nodeset)
    * - settle
      - pseudo-resistors, including the two inside icmfb, at a few hundred kilohms, inputs tied to the
        outputs
