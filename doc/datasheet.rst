@@ -541,10 +541,10 @@ feedthrough (``make records-range``, runs/range, run again with the input common
 power-down switches in). Two figures are given. The drift onset is the swing a side at which the
 inputs' DC starts to move by 1 mV/ms. The 1 % point is where the charge gain has fallen 1 % below its
 small-signal value. At tt and ss_cold the inputs are already running away at the 1 % point (4.5 and
-664 mV of input shift there). The drift onset is read on levels six periods long. At a held swing
-the drift builds up over tens of milliseconds, and at 0.80 V a side at 3.0 V (ss_cold, ss_hot) the
-inputs' DC was still rising, at a growing rate, when the run ended. The drift onset is therefore not
-a settled range.
+664 mV of input shift there). The drift onset is read on levels six periods long. At a held swing the
+drift builds up over tens of milliseconds, and at 0.80 V a side at 3.0 V (ss_cold, ss_hot) the
+inputs' DC was still rising, at a growing rate, when a run made outside the project's records (not
+repeated here) ended. The drift onset is therefore not a settled range.
 
 .. list-table::
    :header-rows: 1
@@ -594,12 +594,12 @@ The reference and the output common mode settle within 10.3 us of the start of t
 startup rows). These figures are for a supply ramp of 10 us. The settle timer counts from the start
 of the ramp, so a slower ramp with PD low releases the pseudo-resistors before the output common mode
 has risen and leaves the inputs far from their DC, which they regain only through the
-pseudo-resistors. The settle timer releases the pseudo-resistors about a millisecond after the ramp
-starts, soonest at ff_hot and latest at ss_cold. The inputs are within 10 mV of their final DC from
-0.05 ms on, and within 1 mV from 0.45 ms (ff_hot), 0.79 ms (tt) and 5.9 ms (ss_hot) on. At ss_cold an
-input is still 1.06 mV from its final DC at the end of the 10 ms run, slower than before the input
-common-mode loop, whose release step decays at the loop's lower crossing (``make records-powerup``,
-runs/powerup).
+pseudo-resistors (runs with slower ramps made outside the project's records, not repeated here). The
+settle timer releases the pseudo-resistors about a millisecond after the ramp starts, soonest at
+ff_hot and latest at ss_cold. The inputs are within 10 mV of their final DC from 0.05 ms on, and
+within 1 mV from 0.45 ms (ff_hot), 0.79 ms (tt) and 5.9 ms (ss_hot) on. At ss_cold an input is still
+1.06 mV from its final DC at the end of the 10 ms run, slower than before the input common-mode loop,
+whose release step decays at the loop's lower crossing (``make records-powerup``, runs/powerup).
 
 The settle mode ties the inputs to the outputs, so at the release the feedback capacitors start from
 zero whatever the phase of the sensor's charge at that instant. With signals present the differential
